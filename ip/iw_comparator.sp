@@ -1,0 +1,30 @@
+* two-stage comparator, moderate-inversion nmos pair; GOOD = 1 while INP > INM
+.subckt iw_comparator VDD VSS INP INM NB PB EN GOOD
+
+* tail, three bias units, 30 nA; EN opens it
+xmt1 TS NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+xmt2 TS NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+xmt3 TS NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+xme1 TAIL EN TS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* input pair, 15 nA a side at IF 1.7, two series halves
+xm1a D1 INP M1 VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xm1b M1 INP TAIL VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xm2a O1 INM M2 VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xm2b M2 INM TAIL VSS sg13_lv_nmos w=0.3u l=10u ng=1
+
+* pmos mirror load, IF 2, low gm for low offset
+xm3 D1 D1 VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xm4 O1 D1 VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+
+* second stage, pmos common source against two bias units
+xm5a O2 O1 VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xm5b O2 O1 VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xm6a S6 NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+xm6b S6 NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+xme2 O2 EN S6 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* output inverter
+xm7 GOOD O2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm8 GOOD O2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+.ends iw_comparator
