@@ -1,15 +1,16 @@
 """Writes ip/iw_divider.sp: the rhigh string, its trim tree and its hysteresis switch.
 
-The tap ratios follow from the reference and the trip steps; run `python3 ip/gen_divider.py`
+The comparator trips where VDD - VREF, a fixed drop, equals VDD - VTAP, so the trip is
+DROP / (1 - r). The tap ratios follow from the drop and the trip steps; run `python3 ip/gen_divider.py`
 after changing any figure below, and commit both files.
 """
 import math
 from pathlib import Path
 
-VREF = 0.590            # reference plus offset at a 0.95 V supply, typ
+DROP = 0.440            # VDD minus VREF, plus the offset, at a 0.95 V supply, typ
 TRIP_MID = 0.95         # untrimmed design point, midway between codes 7 and 8
 STEP = 0.0163           # relative trip step, 15.5 mV at 0.95 V
-HYST = 1.079            # rising over falling trip at the design point, 75 mV
+HYST = 1.065            # rising over falling trip by the string; the reference line sensitivity adds 13 mV
 TOTAL = 20e6            # string resistance with the hysteresis segment in
 SHEET = 1360.0          # rhigh, ohm per square, typ
 WIDTH = 0.5             # drawn width, um
@@ -19,20 +20,21 @@ TAU = 5.5e-6            # compensation time constant, s
 C_DENSITY = 1.5e-15     # cap_cmim, F per um2
 
 
-def tap_ratios():
-    return [VREF / (TRIP_MID * math.exp((code - 7.5) * STEP)) for code in range(16)]
+def falling_ratios():
+    # trip = DROP / (1 - r) while GOOD shorts the hysteresis segment
+    return [1.0 - DROP / (TRIP_MID * math.exp((code - 7.5) * STEP)) for code in range(16)]
 
 
-def hysteresis_fraction(ratio):
-    return (HYST - 1.0) * ratio / (HYST - ratio)
+def hysteresis_fraction():
+    # shorting h of the string divides 1 - r by 1 - h at every code
+    return 1.0 - 1.0 / HYST
 
 
 def segments():
-    ratios = tap_ratios()
-    middle = (ratios[7] + ratios[8]) / 2
-    hyst = hysteresis_fraction(middle)
-    names = ["VDD"] + [f"TAP{code}" for code in range(16)] + ["NH", "VSS"]
-    levels = [1.0] + ratios + [hyst, 0.0]
+    hyst = hysteresis_fraction()
+    levels = [ratio * (1.0 - hyst) + hyst for ratio in reversed(falling_ratios())]
+    names = ["VDD"] + [f"TAP{code}" for code in reversed(range(16))] + ["NH", "VSS"]
+    levels = [1.0] + levels + [hyst, 0.0]
     return [(names[i], names[i + 1], TOTAL * (levels[i] - levels[i + 1]))
             for i in range(len(names) - 1)]
 
@@ -60,11 +62,11 @@ def compensation_lines():
     parts = segments()
     top = parts[0][2]
     middle = sum(r for a, b, r in parts[1:16])
-    bottom = sum(r for a, b, r in parts[16:])
-    lines = ["* ratio-matched compensation, equal time constants"]
-    for name, plus, minus, resistance in (("xct", "VDD", "TAP0", top),
-                                           ("xcm", "TAP0", "TAP15", middle),
-                                           ("xcb", "TAP15", "VSS", bottom)):
+    bottom = parts[16][2]
+    lines = ["* ratio-matched compensation, equal time constants with GOOD = 1"]
+    for name, plus, minus, resistance in (("xct", "VDD", "TAP15", top),
+                                           ("xcm", "TAP15", "TAP0", middle),
+                                           ("xcb", "TAP0", "VSS", bottom)):
         side = math.sqrt(TAU / resistance / C_DENSITY)
         lines.append(f"{name} {plus} {minus} cap_cmim w={side:.2f}u l={side:.2f}u")
     return lines
@@ -90,10 +92,8 @@ def tree_lines():
 
 
 def hysteresis_lines():
-    return ["* hysteresis: the bottom segment is shorted while the supply is bad",
-            "xmhi GOODB GOOD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1",
-            "xmhp GOODB GOOD VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1",
-            "xmh NH GOODB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1"]
+    return ["* hysteresis: GOOD shorts the bottom segment, which lowers every tap",
+            "xmh NH GOOD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1"]
 
 
 def netlist():

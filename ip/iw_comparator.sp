@@ -24,6 +24,9 @@ xm6a S6 NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
 xm6b S6 NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
 xme2 O2 EN S6 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
+* power-up default: o2 follows the supply, so GOOD starts low
+xcu VDD O2 cap_cmim w=3u l=3u
+
 * output inverter
 xm7 GOOD O2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xm8 GOOD O2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

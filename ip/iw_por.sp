@@ -3,7 +3,7 @@
 xbias VDD VSS NB PB iw_ibias
 xvref VDD VSS NB PB VREF OK iw_vref
 xdiv VDD VSS T0 T1 T2 T3 GOOD VTAP iw_divider
-xcmp VDD VSS VTAP VREF NB PB VDD GOOD iw_comparator
+xcmp VDD VSS VREF VTAP NB PB VDD GOOD iw_comparator
 xtmr VDD VSS NB PB GOOD OK RST_N iw_timer
 
 * estimated wire loads, 1 fF per 10 um of route

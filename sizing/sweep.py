@@ -41,7 +41,7 @@ def deck(kit, corner):
         f"* sizing sweep {kit.name} {corner.name}",
         f".lib {kit.models} {corner.section}",
         f".temp {corner.temp:g}",
-        ".options abstol=1e-16 gmin=1e-18 reltol=1e-5",
+        ".options abstol=1e-14",
         "",
         "* n bias; p mirrored",
         f"vg g 0 dc {AC_GATE} ac 1 pwl(0 {GATE_SWEEP[0]} {RAMP_TIME:g} {GATE_SWEEP[1]})",
@@ -58,10 +58,12 @@ def deck(kit, corner):
             lines += [
                 f"vd{tag} {drain} d{tag} 0",
                 f"vg{tag} {gate} g{tag} 0",
-                f"xm{tag} d{tag} g{tag} {source} 0 {kit.model(kind)} w={WIDTH:g}u l={length:g}u ng=1",
+                f"vs{tag} {source} s{tag} 0",
+                f"xm{tag} d{tag} g{tag} s{tag} 0 {kit.model(kind)} w={WIDTH:g}u l={length:g}u ng=1",
             ]
     tags = [f"{kind}_{label(length)}" for kind in "np" for length in LENGTHS]
     drains = " ".join(f"i(vd{tag})" for tag in tags)
+    sources = " ".join(f"i(vs{tag})" for tag in tags)
     gates = " ".join(f"i(vg{tag})" for tag in tags)
     caps = " ".join(f"cg{tag}" for tag in tags)
     lines += [
@@ -73,7 +75,7 @@ def deck(kit, corner):
         "",
         "* gm/id, n, gds",
         "dc vg {} {} {} vd {} {} {}".format(*GATE_SWEEP, *GDS_DRAINS),
-        f"wrdata idvg.txt v(g) v(d) {drains}",
+        f"wrdata idvg.txt v(g) v(d) {drains} {sources}",
         "",
         "* cgg check",
         f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
@@ -85,6 +87,7 @@ def deck(kit, corner):
         f"wrdata ac.txt {caps}",
         "",
         "* cgg from gate ramp",
+        f"alter vg dc={GATE_SWEEP[0]}",
         f"tran {RAMP_STEP:g} {RAMP_TIME:g} 0 {RAMP_STEP:g}",
         f"wrdata cgg.txt v(g) {gates}",
         "",
