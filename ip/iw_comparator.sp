@@ -17,9 +17,8 @@ xm2b M2 INM TAIL VSS sg13_lv_nmos w=0.3u l=10u ng=1
 xm3 D1 D1 VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
 xm4 O1 D1 VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
 
-* second stage, pmos common source against two bias units
-xm5a O2 O1 VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
-xm5b O2 O1 VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+* second stage, pmos common source against two bias units; short, so O1 carries little charge
+xm5 O2 O1 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
 xm6a S6 NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
 xm6b S6 NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
 xme2 O2 EN S6 VSS sg13_lv_nmos w=1u l=0.13u ng=1

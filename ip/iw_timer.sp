@@ -15,8 +15,8 @@ xmcs VC SB CA VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * fast discharge while not started, short channel keeps leakage at pA
 xmd VC SB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* timing cap, 0.49 pF: 20 nA for 18 us to the upper threshold
-xc VC VSS cap_cmim w=18u l=18u
+* timing cap, 0.54 pF: 18 us at typ, 7 us at fast and 36 us at slow for a 5-50 us window
+xc VC VSS cap_cmim w=19u l=19u
 
 * schmitt trigger, long channels limit the crossbar current on the slow edge
 xms1 DB VC SS1 VSS sg13_lv_nmos w=0.15u l=5u ng=1
