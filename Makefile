@@ -9,7 +9,7 @@ ROWS_AT := ramp startup
 all: sizing
 
 sizing:
-	$(PYTHON) -m sizing
+	$(PYTHON) -m sizing --check ip/*.sp
 
 divider:
 	$(PYTHON) ip/gen_divider.py

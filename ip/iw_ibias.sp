@@ -48,7 +48,7 @@ xms1 PB SX VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
 xms2 SX AL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * alive flag, 0.75 nA: high once the pmos mirror conducts
-xma1 AL PB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
-xma2 AL NB MA VSS sg13_lv_nmos w=0.15u l=10u ng=1
-xma3 MA NB VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xmu AL PB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+xmda AL NB MA VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xmdb MA NB VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
 .ends iw_ibias

@@ -2,10 +2,10 @@
 .subckt iw_vref VDD VSS NB PB VREF OK
 
 * reference diode, 4 series units as one long device, IF 4 at 15 nA, zero tc
-xmr1 VREF VREF R1 VDD sg13_lv_pmos w=1u l=10u ng=1
-xmr2 R1 VREF R2 VDD sg13_lv_pmos w=1u l=10u ng=1
-xmr3 R2 VREF R3 VDD sg13_lv_pmos w=1u l=10u ng=1
-xmr4 R3 VREF VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+xmra VREF VREF R1 VDD sg13_lv_pmos w=1u l=10u ng=1
+xmrb R1 VREF R2 VDD sg13_lv_pmos w=1u l=10u ng=1
+xmrc R2 VREF R3 VDD sg13_lv_pmos w=1u l=10u ng=1
+xmrd R3 VREF VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 
 * reference current, 1.5 bias units
 xms1 VREF NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
@@ -13,8 +13,8 @@ xms2 VREF NB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
 
 * ok detector: the pull-up needs the supply above NB plus a long pmos drop
 xmo1 OB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1
-xmo3 OC NB OB VDD sg13_lv_pmos w=0.15u l=10u ng=1
-xmo4 OZ NB OC VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xmta OC NB OB VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xmtb OZ NB OC VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xmo5 OZ NB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
 
 * ok buffer

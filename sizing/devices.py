@@ -1,3 +1,4 @@
+import fnmatch
 import json
 import math
 import string
@@ -11,14 +12,18 @@ from . import ekv
 from .netlist import parse
 from .report import markdown, number, si
 
-KEYS = {"type", "id", "if", "l", "serves", "stack"}
-REQUIRED = ("type", "id", "if", "l", "serves")
+KEYS = {"type", "id", "if", "l", "serves", "stack", "w"}
+REQUIRED = ("type", "l", "serves")
 WIDTH_STEP = 0.01
 TOLERANCE = 0.01
 
 
 class DeviceError(Exception):
     pass
+
+
+def is_pattern(name):
+    return any(mark in name for mark in "*?[")
 
 
 @dataclass
@@ -37,10 +42,19 @@ class Sized:
     errors: list
     ut: float
 
+    @property
+    def fixed(self):
+        return self.inversion is None
+
     def instances(self):
+        if is_pattern(self.name):
+            return []
         if self.stack == 1:
             return [self.name]
         return [self.name + letter for letter in string.ascii_lowercase[: self.stack]]
+
+    def matches(self, instance):
+        return is_pattern(self.name) and fnmatch.fnmatchcase(instance, self.name)
 
     @property
     def gm_id(self):
@@ -73,6 +87,9 @@ def load_choices(path):
             missing = [key for key in REQUIRED if key not in entry]
             if unknown or missing:
                 raise DeviceError(f"{path}: {cell}.{name}: unknown keys {sorted(unknown)}, missing {missing}")
+            fixed = "w" in entry
+            if fixed == ("id" in entry or "if" in entry) or (not fixed and not {"id", "if"} <= set(entry)):
+                raise DeviceError(f"{path}: {cell}.{name}: give either id and if, or a fixed w for a switch or gate")
             if entry["type"] not in ("n", "p"):
                 raise DeviceError(f"{path}: {cell}.{name}: type must be n or p")
     return choices
@@ -92,14 +109,21 @@ def size(cell, name, entry, fits, kit):
     kind = entry["type"]
     length = float(entry["l"])
     stack = int(entry.get("stack", 1))
-    current = float(entry["id"])
-    inversion = float(entry["if"])
     errors = []
     low, high = kit.length_range
     if not low <= length <= high:
         errors.append(f"L {length:g} um outside {low:g}-{high:g} um")
     if stack < 1:
         raise DeviceError(f"{cell}.{name}: stack must be at least 1")
+    if "w" in entry:
+        width = float(entry["w"])
+        low, high = kit.width_range
+        if not low <= width <= high:
+            errors.append(f"W {width:g} um outside {low:g}-{high:g} um")
+        n = interpolate(typ, kind, min(max(length, kit.length_range[0]), kit.length_range[1]), "n")
+        return Sized(cell, name, kind, None, None, length, stack, entry["serves"], n, width, width, errors, ut)
+    current = float(entry["id"])
+    inversion = float(entry["if"])
     if current <= 0 or inversion <= 0:
         raise DeviceError(f"{cell}.{name}: id and if must be positive")
     fit_length = min(max(length, low), high)
@@ -124,6 +148,9 @@ def cell_table(devices):
         name = device.name if device.stack == 1 else f"{device.name}[a-{string.ascii_lowercase[device.stack - 1]}]"
         length = f"{device.length:g}" if device.stack == 1 else f"{device.stack}x{device.length:g}"
         serves = device.serves + "".join(f" ERROR: {error}" for error in device.errors)
+        if device.fixed:
+            rows.append([name, device.kind, "-", "-", "switch", "-", f"{device.width:.2f}", length, serves])
+            continue
         rows.append([name, device.kind, si(device.current, "A"), number(device.inversion), ekv.region(device.inversion),
                      f"{device.gm_id:.1f}", f"{device.width:.2f}", length, serves])
     return markdown(header, rows)
@@ -144,9 +171,14 @@ def check(netlists, sized, kit):
             for instance in entry.instances():
                 expected[(cell, instance)] = entry
     seen = set()
+    matched = set()
     for device in devices:
         key = (device.cell, device.name)
         entry = expected.get(key)
+        if entry is None:
+            entry = next((item for item in sized.get(device.cell, []) if item.matches(device.name)), None)
+            if entry is not None:
+                matched.add((device.cell, entry.name))
         if entry is None:
             problems.append(f"{device.where}: {device.cell} {device.name} has no entry in the device choices")
             continue
@@ -165,4 +197,8 @@ def check(netlists, sized, kit):
     for (cell, instance), entry in expected.items():
         if cell in cells and (cell, instance) not in seen:
             problems.append(f"{cell} {instance}: entry with no device in the netlists")
+    for cell, entries in sized.items():
+        for entry in entries:
+            if cell in cells and is_pattern(entry.name) and (cell, entry.name) not in matched:
+                problems.append(f"{cell} {entry.name}: pattern with no device in the netlists")
     return devices, problems

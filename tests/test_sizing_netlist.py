@@ -126,3 +126,28 @@ def test_ip_netlists_match(process, fits):
     sized = devices.size_all(devices.load_choices(ROOT / "sizing" / "devices.toml"), fits, process)
     _, problems = devices.check(netlists, sized, process)
     assert problems == [], "\n".join(problems)
+
+
+def test_fixed_and_pattern_entries(tmp_path, process):
+    netlist = tmp_path / "gates.sp"
+    netlist.write_text(".subckt iw_gates a y vdd vss\n"
+                       "xt0n y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1\n"
+                       "xt1n y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1\n"
+                       "xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1\n.ends\n")
+    choices = tmp_path / "gates.toml"
+    choices.write_text('[iw_gates]\n'
+                       '"xt?n" = { type = "n", w = 0.3, l = 0.13, serves = "switches" }\n'
+                       'xp = { type = "p", w = 0.6, l = 0.13, serves = "pull-up" }\n')
+    sized = devices.size_all(devices.load_choices(choices), made_up_fits(), process)
+    assert devices.check([netlist], sized, process)[1] == []
+
+    netlist.write_text(netlist.read_text().replace("xt1n y a vss vss sg13_lv_nmos w=0.3u", "xt1n y a vss vss sg13_lv_nmos w=0.6u"))
+    problems = devices.check([netlist], sized, process)[1]
+    assert len(problems) == 1 and "xt1n" in problems[0]
+
+
+def test_fixed_entry_refuses_if(tmp_path):
+    choices = tmp_path / "bad.toml"
+    choices.write_text('[iw_gates]\nxp = { type = "p", w = 0.6, if = 1.0, l = 0.13, serves = "pull-up" }\n')
+    with pytest.raises(devices.DeviceError, match="either id and if"):
+        devices.load_choices(choices)

@@ -28,15 +28,36 @@ A bias mirror unit (W/L 1/10) passes 8.9 nA at 0.15 V of drain voltage and 13.2 
 Early voltage of only about 1.7 V. Mirrors are therefore compared at matched drain voltages
 when sizing, and bench probes of the bias hold their drain near 0.15 V.
 
-## Reference spread over process exceeds the trim reach (open)
-VREF at a 0.95 V supply is 0.591 V at typ, 0.706 V at slow (ss, 0 C) and 0.499 V at fast (ff,
-27 C): +19 % and −16 %, against a trim reach of ±12 %. The diode stacks use W = 0.15 um devices
-to reach IF ≈ 3 at 10 nA, and narrow devices move by about ±70 mV over process where W = 1 um
-devices move by ±36 mV. Raising IF at nanoamp currents needs small W/L, so wide devices are not
-a direct fix; the reference must gain a term that cancels the threshold shift. Until then the
-falling trip cannot be trimmed to 0.95 V at slow and fast, and at slow (1.08 V supply) the
-untrimmed rising trip lies above the supply. The rows that follow from this are in
-signoff/pending.
+## Reference spread over process exceeded the trim reach
+The first reference was two stacked NMOS diodes (VREF 0.59 V) of W = 0.15 um devices, biased
+near their zero-tc point. At a 0.95 V supply it gave 0.591 V at typ, 0.706 V at ss and 0.499 V
+at ff (27 C): +19 % and −16 %, against a trim reach of ±12 %. Narrow devices move by about
+±70 mV over process where W = 1 um devices move by ±36 mV, and reaching IF ≈ 3 at nanoamps
+needs a small W/L. A PMOS diode in moderate inversion moves less relative to its drop, because
+its larger overdrive is set by I/Kp, which the beta multiplier's rhigh corner keeps nearly
+constant. The reference is now one PMOS diode (4 x W/L 1/10 in series, IF 4 at 15 nA) referred
+to VDD: the comparator trips where VDD − VREF equals (1 − r) VDD. Its drop is 0.438 V at typ,
++6.3 % at ss and −4.4 % at ff (27 C), with a temperature drift of +0.1/+1.7 mV at 0/70 C.
+The untrimmed falling trip at code 8 is now 0.948 V (typ), 1.013 V (ss, 27 C) and 0.903 V
+(ff, 27 C), inside the trim reach.
+
+## A VDD-referred reference reads "good" while the bias is dead
+At ff, 70 C, GOOD was high from a 0.27 V supply on: with no bias current the PMOS diode pulls
+VREF to within a few tens of mV of VDD, above VTAP. OK also rose early there (0.54 V). VREF is
+now clamped to VSS by a short NMOS while OK is low, so a dead bias always reads as a bad supply.
+Above the OK threshold (0.60 V typ, 0.69 V ss 0 C, 0.56 V ff 70 C) the bias carries enough
+current that VDD − VREF exceeds (1 − r) VDD for every supply below the trip.
+
+## Slow assert through the first-stage output swing
+On a 0.1 V/us fall, GOOD fell 2 us after the comparator inputs crossed at typ: the first-stage
+output O1 sat at VDD in the good state and had to slew 0.4 V through the gates of two
+W/L 0.3/10 second-stage devices. The second stage is now one W/L 0.3/1 device; the input
+crossing to GOOD is 0.8 us at typ, 0.8 us at ss 0 C and 0.5 us at ff 70 C.
+
+## Timestep too small at ff, 70 C
+The release edge at ff, 70 C stopped the transient with "timestep too small" on NB, with
+reltol 1e-4 and gear. The default abstol (1 pA) is coarse for a circuit whose branches carry a
+few nA; with abstol 1e-14 the same run completes, so every bench runs with it.
 
 ## Slow VTAP settling after GOOD switches the hysteresis segment
 The compensation caps are matched to the string with the hysteresis segment in (GOOD = 1). While
