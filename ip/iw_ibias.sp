@@ -1,5 +1,5 @@
 * beta-multiplier current reference, weak inversion
-.subckt iw_ibias VDD VSS NB PB
+.subckt iw_ibias VDD VSS NB PB BOK
 
 * nmos pair, ratio 8, unit at IF 0.17 for 10 nA
 xm1 NB NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
@@ -42,13 +42,44 @@ xr22 R21 R22 VSS rhigh w=0.5u l=100u b=0
 xr23 R22 R23 VSS rhigh w=0.5u l=100u b=0
 xr24 R23 VSS VSS rhigh w=0.5u l=100u b=0
 
-* start-up: kick from the supply edge, cleared once the bias runs
-xcs VDD SX cap_cmim w=6u l=6u
-xms1 PB SX VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
-xms2 SX AL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* start-up: kick from the supply edge, held until the bias is in regulation
+xcs VDD SX cap_cmim w=10u l=10u
+xmka PB SX SK1 VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xmkb SK1 SX SK2 VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xmkc SK2 SX SK3 VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xmkd SK3 SX VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xms2 SX BK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* alive flag, 0.75 nA: high once the pmos mirror conducts
-xmu AL PB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
-xmda AL NB MA VSS sg13_lv_nmos w=0.15u l=10u ng=1
-xmdb MA NB VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
+* bias-ok flag: one degenerated unit against 0.6 of a unit; the unit wins below 55 % of the
+* regulated current, and with 0.75 R it falls to 0.48 of a unit once the loop regulates.
+* both sides are taken from NB, because PB runs ahead of NB while the NB gates charge
+xmbn BP NB VSS VSS sg13_lv_nmos w=0.6u l=10u ng=1
+xmbp BP BP VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+xmbu BK BP VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+xmbd BK NB RB VSS sg13_lv_nmos w=1u l=10u ng=1
+
+* leaker: an off nmos whose leakage outweighs the pmos side's, so a dead bias reads not ok
+xmbl BK VSS VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+xrd1 RB D1 VSS rhigh w=0.5u l=100u b=0
+xrd2 D1 D2 VSS rhigh w=0.5u l=100u b=0
+xrd3 D2 D3 VSS rhigh w=0.5u l=100u b=0
+xrd4 D3 D4 VSS rhigh w=0.5u l=100u b=0
+xrd5 D4 D5 VSS rhigh w=0.5u l=100u b=0
+xrd6 D5 D6 VSS rhigh w=0.5u l=100u b=0
+xrd7 D6 D7 VSS rhigh w=0.5u l=100u b=0
+xrd8 D7 D8 VSS rhigh w=0.5u l=100u b=0
+xrd9 D8 D9 VSS rhigh w=0.5u l=100u b=0
+xrd10 D9 D10 VSS rhigh w=0.5u l=100u b=0
+xrd11 D10 D11 VSS rhigh w=0.5u l=100u b=0
+xrd12 D11 D12 VSS rhigh w=0.5u l=100u b=0
+xrd13 D12 D13 VSS rhigh w=0.5u l=100u b=0
+xrd14 D13 D14 VSS rhigh w=0.5u l=100u b=0
+xrd15 D14 D15 VSS rhigh w=0.5u l=100u b=0
+xrd16 D15 D16 VSS rhigh w=0.5u l=100u b=0
+xrd17 D16 D17 VSS rhigh w=0.5u l=100u b=0
+xrd18 D17 VSS VSS rhigh w=0.5u l=100u b=0
+xmbi1 BKB BK VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+xmbi2 BKB BK VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
+xmbi3 BOK BKB VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+xmbi4 BOK BKB VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
 .ends iw_ibias

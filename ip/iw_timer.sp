@@ -28,7 +28,12 @@ xms6 SP1 DB VSS VDD sg13_lv_pmos w=0.15u l=2u ng=1
 
 * done, then rst_n = start and done
 xmi1 DONE DB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-xmi2 DONE DB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+xmi2 DONE DB SD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+
+* done rises through one bias unit into 30 fF, 1-3 us, so that GOOD falls first when a
+* fast sag crosses the trip while the timer is part charged
+xmdl SD PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+xcd DONE VSS cap_cmim w=4.5u l=4.5u
 xmi3 START SB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xmi4 START SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 xmg1 RB START SG1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

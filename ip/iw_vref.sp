@@ -1,5 +1,5 @@
 * mos-only threshold reference: a pmos diode near its zero-tc bias, referred to VDD, and its ok flag
-.subckt iw_vref VDD VSS NB PB VREF OK
+.subckt iw_vref VDD VSS NB PB BOK VREF OK
 
 * reference diode, 4 series units as one long device, IF 4 at 15 nA, zero tc
 xmra VREF VREF R1 VDD sg13_lv_pmos w=1u l=10u ng=1
@@ -17,11 +17,13 @@ xmta OC NB OB VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xmtb OZ NB OC VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xmo5 OZ NB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
 
-* ok buffer
-xmo6 OZB OZ VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
-xmo7 OZB OZ VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
-xmo8 OK OZB VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
-xmo9 OK OZB VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
+* ok = supply above the threshold and bias in regulation
+xmo6 OZB OZ ON VSS sg13_lv_nmos w=0.15u l=1u ng=1
+xmo7 ON BOK VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+xmo8 OZB OZ VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
+xmo9 OZB BOK VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
+xmo10 OK OZB VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+xmo11 OK OZB VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
 
 * clamp: VREF held low until OK, so a dead bias never reads as a good supply
 xmcl VREF OZB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
