@@ -7,10 +7,10 @@ after changing any figure below, and commit both files.
 import math
 from pathlib import Path
 
-DROP = 0.440            # VDD minus VREF, plus the offset, at a 0.95 V supply, typ
+DROP = 0.425            # VDD minus VREF, plus the offset, at a 0.95 V supply, typ
 TRIP_MID = 0.95         # untrimmed design point, midway between codes 7 and 8
 STEP = 0.0163           # relative trip step, 15.5 mV at 0.95 V
-HYST = 1.065            # rising over falling trip by the string; the reference line sensitivity adds 13 mV
+HYST = 1.075            # rising over falling trip by the string; the drop's supply sensitivity adds ~3 mV
 TOTAL = 20e6            # string resistance with the hysteresis segment in
 SHEET = 1360.0          # rhigh, ohm per square, typ
 WIDTH = 0.5             # drawn width, um

@@ -7,9 +7,18 @@ xmrb R1 VREF R2 VDD sg13_lv_pmos w=1u l=10u ng=1
 xmrc R2 VREF R3 VDD sg13_lv_pmos w=1u l=10u ng=1
 xmrd R3 VREF VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 
-* reference current, 1.5 bias units
-xms1 VREF NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
-xms2 VREF NB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
+* reference current, 1.5 bias units, cascoded: the drop's supply sensitivity came from this
+* sink's Early voltage of about 3 V
+xms1 RX NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+xms2 RX NB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
+xmc VREF VC RX VSS sg13_lv_nmos w=3u l=1u ng=1
+
+* cascode bias, half a unit into a long diode, VC about 0.25 V
+xmv1 VC PB VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1
+xmva VC VC VA VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xmvb VA VC VB VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xmvc VB VC VD VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xmvd VD VC VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
 
 * ok detector: the pull-up needs the supply above NB plus a long pmos drop
 xmo1 OB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1
