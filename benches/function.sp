@@ -47,8 +47,10 @@ if before gt 0.45 and after lt 0.45
   end
   echo "code = $&code"
 end
+set picked = $&code
 destroy all
 reset
+let code = $picked
 if code ge 0
   let b3 = floor(code/8)
   let b2 = floor((code - 8*b3)/4)

@@ -1,19 +1,20 @@
 * two-stage comparator, moderate-inversion nmos pair; GOOD = 1 while INP > INM
 .subckt iw_comparator VDD VSS INP INM NB PB EN GOOD
 
-* tail, three bias units, 30 nA; EN opens it
+* tail, three bias units, 27 nA; EN opens it
 xmt1 TS NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
 xmt2 TS NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
 xmt3 TS NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
 xme1 TAIL EN TS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* input pair, 15 nA a side at IF 1.7, two series halves
+* input pair, 13.5 nA a side: IF 1.6, gm/ID 17 in moderate inversion for offset against speed,
+* two series 0.3/10 halves; 6 um2 a side
 xm1a D1 INP M1 VSS sg13_lv_nmos w=0.3u l=10u ng=1
 xm1b M1 INP TAIL VSS sg13_lv_nmos w=0.3u l=10u ng=1
 xm2a O1 INM M2 VSS sg13_lv_nmos w=0.3u l=10u ng=1
 xm2b M2 INM TAIL VSS sg13_lv_nmos w=0.3u l=10u ng=1
 
-* pmos mirror load, IF 2, low gm for low offset
+* pmos mirror load, IF 3, gm/ID 14: lower gm than the pair keeps its offset share small
 xm3 D1 D1 VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
 xm4 O1 D1 VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
 

@@ -1,7 +1,7 @@
-* beta-multiplier current reference, weak inversion
+* beta-multiplier current reference near weak inversion, with start-up kick and bias-ok flag
 .subckt iw_ibias VDD VSS NB PB BOK
 
-* nmos pair, ratio 8, unit at IF 0.17 for 10 nA
+* nmos pair, ratio 8: unit IF 0.16, gm/ID 28, 9 nA; eight separate units for matching
 xm1 NB NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
 xm2a PB NB RS VSS sg13_lv_nmos w=1u l=10u ng=1
 xm2b PB NB RS VSS sg13_lv_nmos w=1u l=10u ng=1
@@ -12,11 +12,11 @@ xm2f PB NB RS VSS sg13_lv_nmos w=1u l=10u ng=1
 xm2g PB NB RS VSS sg13_lv_nmos w=1u l=10u ng=1
 xm2h PB NB RS VSS sg13_lv_nmos w=1u l=10u ng=1
 
-* pmos mirror, IF 0.4
+* pmos mirror, IF 0.6, gm/ID 22: moderate inversion for matching
 xm3 PB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 xm4 NB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 
-* degeneration, n UT ln 8 / 10 nA = 7 Mohm
+* degeneration, n UT ln 8 = 68 mV across 7.1 Mohm of rhigh
 xr1 RS R1 VSS rhigh w=0.5u l=100u b=0
 xr2 R1 R2 VSS rhigh w=0.5u l=100u b=0
 xr3 R2 R3 VSS rhigh w=0.5u l=100u b=0
@@ -42,7 +42,8 @@ xr22 R21 R22 VSS rhigh w=0.5u l=100u b=0
 xr23 R22 R23 VSS rhigh w=0.5u l=100u b=0
 xr24 R23 VSS VSS rhigh w=0.5u l=100u b=0
 
-* start-up: kick from the supply edge, held until the bias is in regulation
+* start-up: the supply edge lifts SX through 150 fF; the kick (four 0.15/10 units, tens of nA)
+* pulls PB until BK rises, and re-arms after any collapse
 xcs VDD SX cap_cmim w=10u l=10u
 xmka PB SX SK1 VSS sg13_lv_nmos w=0.15u l=10u ng=1
 xmkb SK1 SX SK2 VSS sg13_lv_nmos w=0.15u l=10u ng=1

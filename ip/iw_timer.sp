@@ -7,7 +7,7 @@ xmn2 SN1 OK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmp1 SB GOOD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 xmp2 SB OK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* charge, two bias units through a switch that start opens
+* charge, two bias units (IF 0.6) through a switch that start opens
 xmc1 CA PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 xmc2 CA PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 xmcs VC SB CA VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -15,8 +15,8 @@ xmcs VC SB CA VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * fast discharge while not started, short channel keeps leakage at pA
 xmd VC SB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* timing cap, 0.54 pF: 18 us at typ, 7 us at fast and 36 us at slow for a 5-50 us window
-xc VC VSS cap_cmim w=19u l=19u
+* timing cap, 0.38 pF, sized so the 5-50 us release window is met with equal margins at slow and fast
+xc VC VSS cap_cmim w=16u l=16u
 
 * schmitt trigger, long channels limit the crossbar current on the slow edge
 xms1 DB VC SS1 VSS sg13_lv_nmos w=0.15u l=5u ng=1
@@ -26,7 +26,9 @@ xms4 DB VC SP1 VDD sg13_lv_pmos w=0.15u l=5u ng=1
 xms5 SP1 VC VDD VDD sg13_lv_pmos w=0.15u l=5u ng=1
 xms6 SP1 DB VSS VDD sg13_lv_pmos w=0.15u l=2u ng=1
 
-* done, then rst_n = start and done
+* start and done buffers
+xmi3 START SB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xmi4 START SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 xmi1 DONE DB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xmi2 DONE DB SD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 
@@ -34,8 +36,8 @@ xmi2 DONE DB SD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 * fast sag crosses the trip while the timer is part charged
 xmdl SD PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 xcd DONE VSS cap_cmim w=4.5u l=4.5u
-xmi3 START SB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-xmi4 START SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+
+* rst_n = start and done
 xmg1 RB START SG1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmg2 SG1 DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmg3 RB START VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
