@@ -2,22 +2,26 @@ CORNER ?= typ
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := trim untrimmed ramp brownout iq dips startup function
-ROWS_AT := ramp startup
 
-.PHONY: all sizing divider sim test pytest signoff layout model datasheet clean
+.PHONY: all deps sizing divider sim test pytest signoff layout model datasheet clean
 
 all: sizing
 
-sizing:
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+sizing: deps
 	$(PYTHON) -m sizing --check ip/*.sp
 
 divider:
 	$(PYTHON) ip/gen_divider.py
 
-sim:
-	@mkdir -p build
+sim: deps
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/por.toml $$bench --corner $(CORNER) || exit 1; \
+	  signoff sim signoff/por.toml $$bench --corner $(CORNER) --out build/sim/$$bench || exit 1; \
+	done
+	@for bench in $(BENCHES); do \
+	  echo "## $$bench, $(CORNER)"; grep -v '^| Row' build/sim/$$bench/spec/table.md | grep -v 'not measured' || true; \
 	done
 
 pytest: sizing
