@@ -7,10 +7,11 @@ schematic runs at the corner named, on the development decks of the time unless 
 On a 10 us ramp at typ, VREF rose to 1.19 V at the end of the ramp and took 10 us to settle back
 to 0.60 V. The start-up node was discharged only by a short-channel mirror of NB, about 1 nA, so
 the start-up device kept pulling PB low for about 10 us and the PMOS source of the reference
-branch overdrove the diode stack. The start-up node is now cleared by a separate device driven
+branch overdrove the diode stack. The start-up node was then cleared by a separate device driven
 from an "alive" flag (a 0.75 nA branch that goes high as soon as the PMOS mirror conducts), and
-the kick device was made weaker (W/L 0.15/2). VREF now peaks at 0.623 V and the start-up
-branch carries only leakage once the bias runs.
+the kick device was made weaker (W/L 0.15/2). VREF then peaked at 0.623 V and the start-up
+branch carries only leakage once the bias runs. That flag was later replaced by the bias-ok
+flag described below, because it too held at any current.
 
 ## GOOD high during power-up
 Between 0.5 V and 0.8 V of a 10 us ramp, GOOD followed the supply although VTAP was below VREF.
@@ -36,7 +37,7 @@ at ff (27 C): +19 % and −16 %, against a trim reach of ±12 %. Narrow devices 
 needs a small W/L. A PMOS diode in moderate inversion moves less relative to its drop, because
 its larger overdrive is set by I/Kp, which the beta multiplier's rhigh corner keeps nearly
 constant. The reference is now one PMOS diode (4 x W/L 1/10 in series, IF 4 at 15 nA) referred
-to VDD: the comparator trips where VDD − VREF equals (1 − r) VDD. Its drop is 0.438 V at typ,
+to VDD: the comparator trips where VDD − VREF equals (1 − r) VDD. Its drop (before the sink cascode below) is 0.438 V at typ,
 +6.3 % at ss and −4.4 % at ff (27 C), with a temperature drift of +0.1/+1.7 mV at 0/70 C.
 The untrimmed falling trip at code 8 is now 0.948 V (typ), 1.013 V (ss, 27 C) and 0.903 V
 (ff, 27 C), inside the trim reach.
@@ -54,17 +55,13 @@ output O1 sat at VDD in the good state and had to slew 0.4 V through the gates o
 W/L 0.3/10 second-stage devices. The second stage is now one W/L 0.3/1 device; the input
 crossing to GOOD is 0.8 us at typ, 0.8 us at ss 0 C and 0.5 us at ff 70 C.
 
-## Timestep too small at ff, 70 C
-The release edge at ff, 70 C stopped the transient with "timestep too small" on NB, with
-reltol 1e-4 and gear. The default abstol (1 pA) is coarse for a circuit whose branches carry a
-few nA; with abstol 1e-14 the same run completes, so every bench runs with it.
+## Timestep too small on NB
+The release edge at ff, 70 C, and later the start-up kick at typ and ss, stopped transients
+with "timestep too small" on NB, with reltol 1e-4 and gear. The default abstol (1 pA) is coarse
+for branches of a few nA. Over 33 trim and mismatch runs, abstol 1e-14 with chgtol 1e-16 and
+reltol 3e-5 stopped none, at about 1.4 times the run time; rshunt 1e13 (0.1 pA per volt at every
+node) is kept as well. These are the `[spice]` options of every bench.
 
-## Slow VTAP settling after GOOD switches the hysteresis segment
-The compensation caps are matched to the string with the hysteresis segment in (GOOD = 1). While
-GOOD = 0 the segment is shorted, the capacitive and resistive ratios differ by about 20 %, and
-after GOOD rises VTAP settles to its new ratio with the 5.5 us compensation time constant. The
-rising trip on fast ramps is therefore late; the static rising trip is taken from a slow ramp,
-and the falling (assert) direction, which matters for timing, is the compensated state.
 ## GOOD before the bias on a 10 us ramp
 On a 10 us ramp at typ, GOOD and OK were both high at 0.74–0.79 V, far below the rising trip:
 the bias was still at a few percent of its regulated current, so the reference diode's drop was
@@ -93,3 +90,35 @@ trigger's threshold follows the supply down, so DONE fired at 0.94 V with the ti
 0.60 V, and GOOD fell only 0.3 us later. DONE now rises through one bias unit into 30 fF
 (1 to 3 us over the corners), so GOOD falls first and the timer is discharged before DONE can
 rise.
+
+## Fits in solver noise (sizing tool)
+With the default abstol (1 pA) the gm/ID peak of the n, L = 1 um device sat in solver noise at
+−0.07 V and gave n = 1.205; abstol 1e-15 made the operating points fall back to gmin and source
+stepping, and 1e-16 with gmin 1e-18 did not finish in 10 minutes. abstol 1e-14 converges
+directly and gives n = 1.228.
+
+## Gate leakage in the weak-inversion fit (sizing tool)
+The source current goes negative at low VG (gate leakage) and the drain current has a
+0.3–0.6 pA junction and GIDL floor, so n from the source current alone came out 0.04–0.25.
+n now uses only the points where source and drain currents agree within 2 %.
+
+## Supply sensitivity of the reference drop
+The drop VDD − VREF rose 59 mV per volt of supply: the NMOS sink that sets its current has an
+Early voltage of about 3 V at L = 10 um in weak inversion, and its drain is VREF itself. This
+added 13 mV to the hysteresis and kept the drop from settling within 2 % on a 1 ms ramp. A
+W/L 3/1 cascode in deep weak inversion, biased at about 0.25 V by half a unit into a
+4 x 0.15/10 diode, brought it to 15 mV per volt at typ (18 mV at ff, 70 C). The sink now sits
+at 0.13 V, so the drop fell from 0.438 V to 0.425 V and the divider was regenerated for it.
+
+## Brownout and function at the slow corner needed a trimmed code
+At ss, 0 C, code 8 gives a falling trip of 1.03 V and a rising trip near 1.10 V, above the
+1.08 V supply, so the brownout bench's slow segment left the circuit in reset and its row could
+not be measured. A product part is trimmed; both benches now pick their code as a production
+test would, from a code-0 trip on a 5 mV/us fall and the 1.63 % step (codes 8, 4 and 11 at
+typ, slow and fast). The pick is made at the run's temperature, not at 27 C.
+
+## Release window off centre
+With 0.54 pF the release after 1.15 V was 45.9 us at slow, against 50 us, and 11.5 us at fast.
+The timer current is a PTAT bias unit over rhigh, 2.2 times larger at ff, 70 C than at typ, so
+the delay spreads about 5:1. The cap is now 0.38 pF: 30.5–33.5 us at slow and 7.9–9.7 us at
+fast (ramp bench, codes 0 and 15), about 1.5 times inside the window on both sides.

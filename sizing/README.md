@@ -30,11 +30,9 @@ One deck a corner (`build/sizing/<corner>/sweep.sp`), all 7 lengths of both type
 - fT = gm / (2 pi Cgg).
 
 ## devices.toml
-One table a cell, one inline table a device: `type`, `id` (A), `if`, `l` (um), `serves`, optional `stack = k` (instances `<name>a`..., each of length l, sized as one device of length k l). W = ID k L / (IF 2 n Kp UT^2) with n, Kp of the typ fit interpolated in log L, rounded to 0.01 um; W outside 0.15..10 um or L outside 0.13..10 um is clamped and reported as an error.
+One table a cell, one inline table a device: `type`, `id` (A), `if`, `l` (um), `serves`, optional `stack = k` (instances `<name>a`..., each of length l, sized as one device of length k l). W = ID k L / (IF 2 n Kp UT^2) with n, Kp of the typ fit interpolated in log L, rounded to 0.01 um; W outside 0.15..10 um or L outside 0.13..10 um is clamped and reported as an error. A switch or gate carries a fixed `w` instead of `id` and `if`. A name with `*`, `?` or `[..]` covers every instance it matches.
 
 ## outputs (build/sizing/, not committed)
 fits.json (n, kp, is_square, va, vdsat, Cgg per corner, type, L), tables.md, devices.md, <corner>/ sweep files and logs.
 
-## notes
-- with the default abstol (1 pA) the gm/ID peak of the n L=1 um device sat in solver noise at -0.07 V and gave n = 1.205; abstol 1e-15 made the operating points fall back to gmin and source stepping, and 1e-16 with gmin 1e-18 did not finish in 10 minutes; 1e-14 converges directly and gives n = 1.228.
-- the source current goes negative at low VG (gate leakage) and the drain current has a 0.3-0.6 pA junction and GIDL floor: n from the source current alone came out 0.04-0.25. n now uses only the points where source and drain currents agree within 2 %.
+The fitting failures met while building the tool are in docs/design-notes.md.
