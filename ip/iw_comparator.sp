@@ -1,10 +1,8 @@
 * two-stage comparator, moderate-inversion nmos pair; GOOD = 1 while INP > INM
 .subckt iw_comparator VDD VSS INP INM NB PB EN GOOD
 
-* tail, three bias units, 27 nA; EN opens it
-xmt1 TS NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
-xmt2 TS NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
-xmt3 TS NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+* tail, 1.5 bias units, 27 nA; EN opens it
+xmt1 TS NB VSS VSS sg13_lv_nmos w=1.5u l=10u ng=1
 xme1 TAIL EN TS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * input pair, 13.5 nA a side: IF 1.6, gm/ID 17 in moderate inversion for offset against speed,
@@ -18,10 +16,9 @@ xm2b M2 INM TAIL VSS sg13_lv_nmos w=0.3u l=10u ng=1
 xm3 D1 D1 VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
 xm4 O1 D1 VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
 
-* second stage, pmos common source against two bias units; short, so O1 carries little charge
+* second stage, pmos common source against one bias unit; short, so O1 carries little charge
 xm5 O2 O1 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
 xm6a S6 NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
-xm6b S6 NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
 xme2 O2 EN S6 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * power-up default: o2 follows the supply, so GOOD starts low

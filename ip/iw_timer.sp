@@ -7,9 +7,8 @@ xmn2 SN1 OK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmp1 SB GOOD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 xmp2 SB OK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* charge, two bias units (IF 0.6) through a switch that start opens
+* charge, one bias unit (18 nA, IF 1.2) through a switch that start opens
 xmc1 CA PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1
-xmc2 CA PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 xmcs VC SB CA VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * fast discharge while not started, short channel keeps leakage at pA
@@ -32,9 +31,9 @@ xmi4 START SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 xmi1 DONE DB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xmi2 DONE DB SD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 
-* done rises through one bias unit into 30 fF, 1-3 us, so that GOOD falls first when a
+* done rises through half a bias unit into 30 fF, 1-3 us, so that GOOD falls first when a
 * fast sag crosses the trip while the timer is part charged
-xmdl SD PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+xmdl SD PB VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1
 xcd DONE VSS cap_cmim w=4.5u l=4.5u
 
 * rst_n = start and done

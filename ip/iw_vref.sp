@@ -1,5 +1,5 @@
 * mos-only threshold reference: a pmos diode near its zero-tc bias, referred to VDD, and its ok flag
-.subckt iw_vref VDD VSS NB PB BOK VREF OK
+.subckt iw_vref VDD VSS NB PB NREF BOK VREF OK
 
 * reference diode, 4 series units as one long device: IF 3.6, gm/ID 13 at 13.5 nA, the
 * zero-tc bias with the beta-multiplier current; W = 1 um halves the narrow-width Vth spread
@@ -8,14 +8,13 @@ xmrb R1 VREF R2 VDD sg13_lv_pmos w=1u l=10u ng=1
 xmrc R2 VREF R3 VDD sg13_lv_pmos w=1u l=10u ng=1
 xmrd R3 VREF VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 
-* reference current, 1.5 bias units, cascoded: the drop's supply sensitivity came from this
-* sink's Early voltage of about 3 V
-xms1 RX NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
-xms2 RX NB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
+* reference current, 0.75 of a unit from NREF, cascoded: the drop's supply sensitivity came
+* from this sink's Early voltage of about 3 V
+xms1 RX NREF VSS VSS sg13_lv_nmos w=0.75u l=10u ng=1
 xmc VREF VC RX VSS sg13_lv_nmos w=3u l=1u ng=1
 
-* cascode bias, half a unit into a 4 x 0.15/10 diode at IF 2, VC about 0.25 V
-xmv1 VC PB VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1
+* cascode bias, a quarter unit into a 4 x 0.15/10 diode at IF 2, VC about 0.25 V
+xmv1 VC PB VDD VDD sg13_lv_pmos w=0.25u l=10u ng=1
 xmva VC VC VA VSS sg13_lv_nmos w=0.15u l=10u ng=1
 xmvb VA VC VB VSS sg13_lv_nmos w=0.15u l=10u ng=1
 xmvc VB VC VD VSS sg13_lv_nmos w=0.15u l=10u ng=1
@@ -23,10 +22,10 @@ xmvd VD VC VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
 
 * ok detector: the pull-up needs the supply above NB plus the drop of a 2 x 0.15/10 pmos at
 * IF 4; threshold 0.60 V typ, 0.69 V ss 0 C, 0.56 V ff 70 C
-xmo1 OB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+xmo1 OB PB VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1
 xmta OC NB OB VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xmtb OZ NB OC VDD sg13_lv_pmos w=0.15u l=10u ng=1
-xmo5 OZ NB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
+xmo5 OZ NB VSS VSS sg13_lv_nmos w=0.25u l=10u ng=1
 
 * ok = supply above the threshold and bias in regulation; long gates for little crossbar
 xmo6 OZB OZ ON VSS sg13_lv_nmos w=0.15u l=1u ng=1
