@@ -82,7 +82,9 @@ let tbrown2 = tup1 + 70u
 let tlow2 = tbrown2 + fall
 let trecover2 = tlow2 + 5u
 let tup2 = trecover2 + recover
-let tdip = tup2 + 5u
+* the dip starts 2 us after the supply is back, 3.3 us after it passes 1.15 V: inside the
+* shortest delay a part may have (5 us), so every passing part is still timing
+let tdip = tup2 + 2u
 let tdipdown = tdip + 0.5u
 let tdipup = tdipdown + 3u
 let treturn = tdipup + 0.5u

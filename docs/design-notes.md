@@ -79,10 +79,28 @@ above the rising trip.
 ## Start-up kick too weak at low supply, then overshoot
 With the kick device as four W/L 0.15/10 units, its gate load halved the coupling from the
 54 fF start-up cap and the bias started only at 0.86 V (ss, 0 C). The cap is now 150 fF. The
-kick then overshoots to about 100 nA, and the bias settles back with a time constant of several
-microseconds, set by about 1 pF on NB and PB (every mirror gate) against the 9 nA unit's gm.
-The start-up row (bias within 10 % 5 us after 0.9 V) is not met yet; the fix needs less gate
-area on NB or a larger unit current, and is listed in signoff/pending.
+kick then overshoots to about 100 nA.
+
+## Slow bias settling after start-up
+On the 10 us ramp the bias took 15.2 us (typ), 14.1 us (slow) and 12.2 us (fast) after the
+supply passed 0.9 V to come within 10 % (startup bench, commit 0c0a7b5), against 5 us. A 2 us,
+20 nA pulse into NB at steady state showed why: the current recovered with a tail of about
+4 us. The bias alone recovers in about 1 us; eight extra W/L 1/10 gates on each of NB and PB
+made it as slow as in the whole circuit, with their drains tied to the rails too, so the cause
+is gate capacitance on the loop's own nodes, not the loads' drains. Three changes, tried first
+on development copies of the netlists at typ, ss 0 C and ff 70 C:
+- the loads now hang on NB and PB behind one-unit buffer diodes outside the loop, and only the
+  reference sink, which must match xm1, stays on the loop node (now NREF, a new port of
+  iw_ibias and iw_vref);
+- the unit current is 18 nA (3.55 Mohm), which doubles the loop's gm, and every load mirror
+  was halved in width so that each block keeps its current;
+- the bias-ok flag was rescaled with it (half a unit against 1.5 R, pull-up 0.3 of a unit).
+  A first rescale that shortened its resistor to 0.75 R halved its degeneration, and at ss,
+  1.08 V the flag then read "not ok" with the bias in regulation, which a DC sweep of BK
+  against the supply at each corner showed; with 1.5 R the flag stays high down to 0.50 V at
+  ss, 0 C and below 0.5 V at typ and ff, 70 C. No bench of the project runs that sweep yet.
+On the development deck the bias then settles in 4.2 us (typ), 4.6 us (ss, 0 C) and 3.8 us
+(ff, 70 C), at a cost of about 65 nA more supply current.
 
 ## A sag during the release delay let RST_N pulse high
 At ff, 70 C, a fast dip during the release delay made RST_N go high for 250 ns: the Schmitt
