@@ -1,16 +1,17 @@
 * mos-only threshold reference: a pmos diode near its zero-tc bias, referred to VDD, and its ok flag
 .subckt iw_vref VDD VSS NB PB NREF BOK VREF OK
 
-* reference diode, 4 series units as one long device: IF 3.6, gm/ID 13 at 13.5 nA, the
-* zero-tc bias with the beta-multiplier current; W = 1 um halves the narrow-width Vth spread
+* reference diode, 3 series units as one long device: IF 3.6, gm/ID 13 at 18 nA, the
+* zero-tc bias with the beta-multiplier current. the channel's own transit time sets a tail
+* on VREF after start-up, 1.5 us at ss 0 C with 1/40, and goes with L squared; 1/30 at one
+* unit keeps the IF and most of the area that sets its share of the trip spread
 xmra VREF VREF R1 VDD sg13_lv_pmos w=1u l=10u ng=1
 xmrb R1 VREF R2 VDD sg13_lv_pmos w=1u l=10u ng=1
-xmrc R2 VREF R3 VDD sg13_lv_pmos w=1u l=10u ng=1
-xmrd R3 VREF VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+xmrc R2 VREF VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 
-* reference current, 0.75 of a unit from NREF, cascoded: the drop's supply sensitivity came
+* reference current, one unit from NREF, cascoded: the drop's supply sensitivity came
 * from this sink's Early voltage of about 3 V
-xms1 RX NREF VSS VSS sg13_lv_nmos w=0.75u l=10u ng=1
+xms1 RX NREF VSS VSS sg13_lv_nmos w=1u l=10u ng=1
 xmc VREF VC RX VSS sg13_lv_nmos w=3u l=1u ng=1
 
 * cascode bias, a quarter unit into a 4 x 0.15/10 diode at IF 2, VC about 0.25 V

@@ -140,3 +140,48 @@ With 0.54 pF the release after 1.15 V was 45.9 us at slow, against 50 us, and 11
 The timer current is a PTAT bias unit over rhigh, 2.2 times larger at ff, 70 C than at typ, so
 the delay spreads about 5:1. The cap is now 0.38 pF: 30.5–33.5 us at slow and 7.9–9.7 us at
 fast (ramp bench, codes 0 and 15), about 1.5 times inside the window on both sides.
+
+## Release window at fast after the 18 nA bias
+With the bias unit at 18 nA and the timer cap still 0.38 pF, the release after 1.15 V was
+5.81 us and 6.86 us at fast (codes 0 and 15), against 5 us (full signoff run before commit
+0d8425a, schematic). The cap is now 0.52 pF, which gives 8.2–9.3 us at fast and 32.8–34.5 us
+at slow in the run named in the README.
+
+## A dip at the release edge read as a miss
+At fast, the function bench's dip during the release delay started 5 us after the supply was
+back, which at fast was after a legal release, so the restart could not be told from a normal
+release. The dip now starts 2 us after the supply is back (3.3 us after it passes 1.15 V),
+inside the shortest delay a passing part may have, and every corner shows the restart.
+
+## Bias line sensitivity at ff, 70 C
+On the 1 ms ramp at fast the start-up row read 65.1 us. The bias unit rose 6.3 % from 0.9 V
+to 1.32 V (standalone ramp of iw_ibias at ff, 70 C), so at 1.0 V it sat 5 % below its settled
+value, and the comparator's switching edge then kicked NB by 2.5 mV for about 0.5 us, which
+took the mirrored current past the 10 % band. An ideal cascode on the PMOS mirror output
+changed nothing, one on the ratio-8 side brought the rise to 0.5 %: the eight-unit side's drain
+followed the supply. The ratio-8 side now has a W/L 4/1 cascode in deep weak inversion whose
+gate is two 0.15/10 diodes fed by a quarter unit (0.23 V at ff, 70 C, 0.52 V at ss, 0 C), and
+the unit holds within 0.7 % from 0.9 V to 1.3 V at ff, 70 C and ss, 0 C. Without the drain's
+pull the unit fell 12 %, so the degeneration went from 12 to 11 rhigh segments (3.25 Mohm).
+
+## Tail of VREF after start-up
+With the cascode the start-up row at slow read 5.02 us on the 10 us ramp: the bias was within
+10 % 3.45 us after 0.9 V, and the drop reached its 2 % band 1.6 us later. The drop followed the
+decaying bias current with a time constant of about 1.5 us, the transit time of the reference
+diode's own 40 um channel, which goes with L squared at a fixed inversion factor. The diode is
+now three W/L 1/10 units at one bias unit (the same IF, area 30 instead of 40 um²), and the
+start-up row reads 3.61, 3.91 and 3.89 us at typ, slow and fast. Tried on development decks at
+ss, 0 C and not kept: clearing the kick's gate with NREF instead of the bias-ok flag (the kick
+never cleared and the bias ran to 197 nA), an eight-unit kick stack (started later, with the
+same overshoot), the ratio-8 side as four 1/5 units (its lower threshold cut the unit by 26 %
+at ss, 0 C), and a ratio of 4 with 7 segments (the tail was the diode's, not the bias's). A
+diode of two 0.5/10 units settled as fast, at a quarter of the area.
+
+## Untrimmed spread moves with the netlist's device order
+The 30-sample untrimmed sigma read 12.1 mV before the reference diode changed and 14.3–14.7 mV
+after, for three diode variants. By the kit's mismatch parameters the diode's threshold spread
+is below 0.5 mV, about 1 mV of trip. An inert dummy PMOS added after the old diode, with every
+terminal on VDD, moved the figure from 12.1 to 14.3 mV, so the change is a different draw of
+the fixed-seed samples, and a 30-sample sigma carries about 13 % of sampling error. The row is
+met at 14.3 mV against 15 mV, which leaves little margin; a longer mismatch run is not built
+yet.
