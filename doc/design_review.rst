@@ -4,7 +4,8 @@ Design review record
 The second review of the plan was done by reading the plan and the specification; nothing was
 simulated for it. Both cases concern the strobed brown-out mode (``iw_strobe``), which is not
 built yet, so each stands as a rule for that block and as an open row in ``signoff/pending``.
-The first review's findings (R1 to R11) and what guards them are in ``docs/review.md``.
+The first review's findings (R1 to R11) and what guards them are in the design review findings,
+with the test, bench or row that guards each.
 
 .. list-table::
    :header-rows: 1

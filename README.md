@@ -4,7 +4,7 @@ iw_por is a nanopower power-on reset and brown-out monitor for the 1.2 V core do
 energy-autonomous sensor node, on IHP SG13G2. It holds RST_N low while the supply ramps up,
 releases it a bounded delay after the supply passes its rising trip, and pulls it low within
 about a microsecond when the supply sags through the falling trip of 0.95 V, which four static
-trim pins set in steps of about 16 mV. It draws about 150 nA at 1.2 V.
+trim pins set in steps of about 16 mV. It draws about 220 nA at 1.2 V.
 
 A beta-multiplier current reference in weak inversion biases every block. The reference is a
 PMOS diode in moderate inversion, referred to VDD, whose drop (about 0.425 V) has nearly zero
@@ -14,7 +14,7 @@ drop / (1 − r), with r the tap ratio that the trim code selects. GOOD shorts a
 of the divider, which gives every code the same ratio of rising to falling trip. A
 current-starved cap_cmim timer with a Schmitt trigger delays the release. OK gates the whole
 decision path: it is high only when the supply is above about 0.6 V and the bias has reached
-55 % of its regulated current (the design value of the bias-ok flag), and while it is low VREF
+50 % of its regulated current (the design value of the bias-ok flag), and while it is low VREF
 is clamped to VSS. Every device is sized
 from EKV all-region theory on fitted n, Kp and Early voltage (`make sizing`).
 
@@ -35,33 +35,41 @@ from EKV all-region theory on fitted n, Kp and Early voltage (`make sizing`).
 
 ## Results
 
-Figures from `signoff run signoff/por.toml` at commit 0c0a7b5 (2026-12-25), schematic netlists
-with estimated wire loads; nothing is drawn or extracted yet, and no figure here comes from the
-model. The trim code is found at 27 C for each process corner (codes 7, 3 and 11 at typ, slow
-and fast) and kept at the corner's supply and temperature.
+Figures from `signoff run signoff/por.toml` on a clean clone of commit b5ad9f6 (2026-12-25),
+schematic netlists with estimated wire loads; nothing is drawn or extracted yet, and no figure
+here comes from the model. The trim code is found at 27 C for each process corner (codes 7, 3
+and 12 at typ, slow and fast) and kept at the corner's supply and temperature. The corners are
+typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C).
 
 | row | limit | typ | slow | fast | state |
 |---|---|---|---|---|---|
-| falling trip after trim | 920–980 mV | 943.7 mV | 949.4 mV | 969.3 mV | met |
-| hysteresis | 60–140 mV | 74.6 mV | 75.6 mV | 75.2 mV | met |
-| reset hold, 10 us ramp, codes 0 and 15 | ≤ 10 % | 0.0035 % | 3.43 % | 0.0034 % | met |
-| reset hold, 1 ms ramp, codes 0 and 15 | ≤ 10 % | 0.0003 % | 0.0004 % | 0.0028 % | met |
-| release after 1.15 V, 10 us ramp, codes 0 / 15 | 5–50 us | 17.3 / 19.6 us | 30.5 / 33.5 us | 7.9 / 9.7 us | met |
-| assert at 0.1 V/us | ≤ 3 us | 0.90 us | 0.87 us | 0.63 us | met |
-| quiescent current at 1.2 V (budget 250 nA) | ≤ 500 nA | 147.8 nA | – | – | met |
-| untrimmed trip sigma, 30 samples, code 8 | ≤ 15 mV | 11.2 mV | – | – | met |
+| falling trip after trim | 920–980 mV | 943.2 mV | 959.3 mV | 961.3 mV | met |
+| hysteresis | 60–140 mV | 71.1 mV | 72.0 mV | 73.1 mV | met |
+| reset hold, 10 us ramp, codes 0 and 15 | ≤ 10 % | 0.0036 % | 3.42 % | 0.0035 % | met |
+| reset hold, 1 ms ramp, codes 0 and 15 | ≤ 10 % | 0.0007 % | 0.0006 % | 0.0028 % | met |
+| release after 1.15 V, 10 us ramp, codes 0 / 15 | 5–50 us | 18.7 / 20.0 us | 32.8 / 34.5 us | 8.2 / 9.3 us | met |
+| assert at 0.1 V/us | ≤ 3 us | 0.30 us | 0.64 us | −0.035 us | met |
+| quiescent current at 1.2 V (budget 250 nA) | ≤ 500 nA | 218.3 nA | – | – | met |
+| untrimmed trip sigma, 30 samples, code 8 | ≤ 15 mV | 14.3 mV | – | – | met |
 | dips at 1.08 V, 150 mV / 100 ns at 1 MHz (stretch) | ≥ 10 % | 99.8 % | 99.7 % | 99.8 % | met |
-| trip drift over 0 and 70 C (stretch) | ±15 mV | +0.4 / +1.4 mV | +3.9 / −6.3 mV | −6.5 / +21.4 mV | missed at fast, 70 C |
+| trip drift at 0 / 70 C (stretch) | ±15 mV | +1.0 / −0.8 mV | +3.9 / −6.5 mV | −5.0 / +12.5 mV | met |
 | function, whole sequence | 0 misses | 0 | 0 | 0 | met |
-| start-up settle after 0.9 V, 10 us ramp | ≤ 5 us | 15.2 us | 14.1 us | 12.2 us | missed |
-| start-up settle after 0.9 V, 1 ms ramp | ≤ 5 us | 0 us | 0 us | 87.1 us | missed at fast |
-| trip at codes 0 / 15, 27 C (reach) | – | 838 / 1081 mV | 899 / 1159 mV | 786 / 1015 mV | recorded |
+| start-up settle after 0.9 V, 10 us ramp | ≤ 5 us | 3.61 us | 3.91 us | 3.89 us | met |
+| start-up settle after 0.9 V, 1 ms ramp | ≤ 5 us | 0 us | 0 us | 0 us | met |
+| trip at codes 0 / 15, 27 C (reach) | – | 840 / 1076 mV | 909 / 1164 mV | 778 / 997 mV | recorded |
 | model against transistors | ±10 mV | – | – | – | not built |
 | logic bench, reset test, flow | – | – | – | – | not built |
 
-The whole of CI (`.ci/run` on a clean clone, 8 cores) took 6 minutes of wall time, of which the
-signoff run is about 4.6 minutes; the record is in the closing note of each landing. Every miss
-and every part not built yet is in `signoff/pending`, which CI prints.
+At fast the reset asserts 35 ns before the supply falls through the static falling trip that
+the same deck finds on a slow segment: at 0.1 V/us the trip sits about 3.5 mV higher than the
+static one. The untrimmed sigma moves by about 2 mV when the netlist's device order changes
+(design notes), so its margin is thinner than the figure alone shows. The start-up figure of 0
+on the 1 ms ramp means that the bias and the drop were settled before the supply reached
+0.9 V.
+
+The whole of CI (`.ci/run` on a clean clone, 8 cores) took WALLTIME of wall time, of which the
+signoff run is about 3.5 minutes. Every miss and every part not built yet is in
+`signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -73,15 +81,19 @@ and every part not built yet is in `signoff/pending`, which CI prints.
 
 | cell | ports (in order) | job | design current at 1.2 V, typ |
 |---|---|---|---|
-| iw_ibias | VDD VSS NB PB BOK | beta multiplier (8:1, 7.1 MΩ rhigh), start-up kick, bias-ok flag | 18 nA core, 10 nA flag |
-| iw_vref | VDD VSS NB PB BOK VREF OK | PMOS-diode drop below VDD, cascoded sink, OK detector, VREF clamp | 27 nA |
+| iw_ibias | VDD VSS NB PB NREF BOK | beta multiplier (8:1 with a cascode on the ratio-8 side, 3.25 MΩ rhigh), NB and PB buffered outside the loop, start-up kick, bias-ok flag | 18 nA a unit: 36 nA core, 36 nA buffers, 5 nA cascode bias, 10 nA flag |
+| iw_vref | VDD VSS NB PB NREF BOK VREF OK | PMOS-diode drop below VDD, cascoded sink, OK detector, VREF clamp | 27 nA |
 | iw_divider | VDD VSS T0 T1 T2 T3 GOOD VTAP | 20 MΩ rhigh string, 16 geometric taps, transmission-gate tree, GOOD-switched segment, ratio-matched cap_cmim | 60 nA |
 | iw_comparator | VDD VSS INP INM NB PB EN GOOD | NMOS pair in moderate inversion, two stages, GOOD = 1 while INP > INM | 27 nA, 45 nA while GOOD = 0 |
-| iw_timer | VDD VSS NB PB GOOD OK RST_N | 18 nA into 0.38 pF, Schmitt trigger, delayed DONE, RST_N = GOOD ∧ DONE ∧ OK | 18 nA while timing, leakage after |
-| iw_por | VDD VSS T0 T1 T2 T3 RST_N | the top, wiring and estimated wire loads | 150 nA (148 nA measured, row iq) |
+| iw_timer | VDD VSS NB PB GOOD OK RST_N | 18 nA into 0.52 pF, Schmitt trigger, delayed DONE, RST_N = GOOD ∧ DONE ∧ OK | 18 nA while timing, leakage after |
+| iw_por | VDD VSS T0 T1 T2 T3 RST_N | the top, wiring and estimated wire loads | 220 nA (218 nA measured, row iq) |
 
 BOK is a port added to the architecture's iw_ibias and iw_vref, because the reset must not
-depend on a ratio of two mirrors that holds at any current (docs/design-notes.md).
+depend on a ratio of two mirrors that holds at any current (design notes, "GOOD before the
+bias on a 10 us ramp").
+NREF, the bias loop's own NMOS gate, is a port added to the same two cells: the reference
+sink must match the loop's diode, while every other load hangs on the buffered NB and PB so
+that the loop settles within the start-up row.
 
 ## Use
 
