@@ -67,8 +67,9 @@ static one. The untrimmed sigma moves by about 2 mV when the netlist's device or
 on the 1 ms ramp means that the bias and the drop were settled before the supply reached
 0.9 V.
 
-The whole of CI (`.ci/run` on a clean clone, 8 cores) took WALLTIME of wall time, of which the
-signoff run is about 3.5 minutes. Every miss and every part not built yet is in
+The whole of CI (`.ci/run` on a clean clone of commit b2c3073 with an empty HOME, 8 cores)
+took 214 s of wall time, of which the signoff run is about 3.4 minutes (its spec check 181 s)
+and gave the same figures as the run above. Every miss and every part not built yet is in
 `signoff/pending`, which CI prints.
 
 ## Ports
