@@ -14,7 +14,7 @@ xmcs VC SB CA VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * fast discharge while not started, short channel keeps leakage at pA
 xmd VC SB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* timing cap, 0.52 pF, sized so the 5-50 us release window is met with equal margins at slow and fast
+* timing cap, 0.52 pF: the release lies about 1.5 times inside the 5-50 us window at slow and at fast
 xc VC VSS cap_cmim w=18.6u l=18.6u
 
 * schmitt trigger, long channels limit the crossbar current on the slow edge

@@ -65,7 +65,10 @@ the same deck finds on a slow segment: at 0.1 V/us the trip sits about 3.5 mV hi
 static one. The untrimmed sigma moves by about 2 mV when the netlist's device order changes
 (design notes), so its margin is thinner than the figure alone shows. The start-up figure of 0
 on the 1 ms ramp means that the bias and the drop were settled before the supply reached
-0.9 V.
+0.9 V. The dips bench holds code 8, whose falling trip at fast (888 mV) lies below the dips'
+0.93 V floor, so there it does not test the trimmed part. Copies of the bench with the trim pins
+tied to the trimmed codes (7, 3 and 12) were run once with `signoff sim` on clones of commit
+8935715: 99.77 %, 99.72 % and 99.81 % at typ, slow and fast, the same figures as code 8.
 
 The whole of CI (`.ci/run` on a clean clone of commit b2c3073 with an empty HOME, 8 cores)
 took 214 s of wall time, of which the signoff run is about 3.4 minutes (its spec check 181 s)

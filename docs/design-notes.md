@@ -2,6 +2,8 @@
 
 Each entry is a failure met while designing, with its cause and the fix. Figures are from
 schematic runs at the corner named, on the development decks of the time unless a bench is named.
+Entries stand in the order they were met, so "now" in an entry means the design at that time;
+a later entry can change it.
 
 ## Reference overshoot after the start-up kick
 On a 10 us ramp at typ, VREF rose to 1.19 V at the end of the ramp and took 10 us to settle back
@@ -163,6 +165,9 @@ followed the supply. The ratio-8 side now has a W/L 4/1 cascode in deep weak inv
 gate is two 0.15/10 diodes fed by a quarter unit (0.23 V at ff, 70 C, 0.52 V at ss, 0 C), and
 the unit holds within 0.7 % from 0.9 V to 1.3 V at ff, 70 C and ss, 0 C. Without the drain's
 pull the unit fell 12 %, so the degeneration went from 12 to 11 rhigh segments (3.25 Mohm).
+The bias-ok flag kept its 18 segments, now 1.64 R, and rises at about 50 % of the regulated
+current. On a 400 us ramp of iw_ibias alone it reads ok from 0.50 V at ss, 0 C, from 0.45 V
+at ss, 70 C, and at or below 0.40 V at tt 27 C and at ff, 0 C and 70 C.
 
 ## Tail of VREF after start-up
 With the cascode the start-up row at slow read 5.02 us on the 10 us ramp: the bias was within

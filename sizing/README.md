@@ -35,4 +35,4 @@ One table a cell, one inline table a device: `type`, `id` (A), `if`, `l` (um), `
 ## outputs (build/sizing/, not committed)
 fits.json (n, kp, is_square, va, vdsat, Cgg per corner, type, L), tables.md, devices.md, <corner>/ sweep files and logs.
 
-The fitting failures met while building the tool are in docs/design-notes.md.
+The fitting failures met while building the tool are in the design notes.
