@@ -1,9 +1,11 @@
 CORNER ?= typ
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := trim untrimmed ramp brownout iq dips startup function
+BENCHES := trim untrimmed ramp brownout iq dips startup function slowramp
+CELLS := iw_vref iw_comparator
+CROSSINGS := ss_hot ff_cold ff_hot_low ss_cold_high ss_fastpass ff_slowpass
 
-.PHONY: all deps sizing divider sim test pytest signoff layout model datasheet clean
+.PHONY: all deps sizing divider sim test pytest signoff layout mismatch crossings model datasheet clean
 
 all: sizing
 
@@ -27,14 +29,38 @@ sim: deps
 pytest: sizing
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout: deps
+	@mkdir -p build/gds
+	@for cell in $(CELLS); do \
+	  $(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+	done
+
+mismatch: deps
+	signoff sim signoff/por.toml untrimmed --corner typ --samples 200 --seed 7 --out build/mismatch
+
+# one corner a worker; a missed row ends signoff sim with exit 1, so every run is kept and
+# a run that left no figures at all fails the target
+crossings: layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  ( for bench in startup trim brownout ramp iq; do \
+	      signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 \
+	        --out build/crossings/$${bench}_$$corner > build/crossings/$${bench}_$$corner.log 2>&1; \
+	    done ) & \
+	done; wait
+	@for run in build/crossings/*_*/; do \
+	  test -f $$run/spec/values.csv || { echo "no result: $$run"; exit 1; }; \
+	  grep -v '^row,' $$run/spec/values.csv; \
+	done
+
+signoff: layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  signoff run $$config || exit 1; \
 	done
 
 test: pytest signoff
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

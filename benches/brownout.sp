@@ -4,8 +4,7 @@ xdut vdd 0 t0 t1 t2 t3 rst_n iw_por
 vsup vs 0 pwl(0 0 10u {vdd})
 rs vs vdd 10
 cl rst_n 0 50f
-* trim pins through 1 kohm to 0 or vdd; code 0, whose rising trip lies below every
-* corner's supply, until the code is picked
+* trim pins through 1 kohm to 0 or vdd, set by the trim pick
 .param b0=0 b1=0 b2=0 b3=0
 eb0 tb0 0 vdd 0 {b0}
 eb1 tb1 0 vdd 0 {b1}
@@ -20,11 +19,13 @@ rt3 t3 tb3 1k
 vlevel nlevel 0 {vdd}
 rlevel nlevel 0 1meg
 
+.include trim_pick.inc
+
 .control
 save v(vdd) v(rst_n) v(xdut.good)
 let level = @vlevel[dc]
 
-* coarse fall at 5 mv/us after power-up, stopped at good
+* coarse fall at 5 mv/us after power-up at the picked code, stopped at good
 let tdown = 40u + (level - 1.07)*10u
 alter @vsup[pwl] = [ 0 0 10u $&level 40u $&level $&tdown 1.07 100u 0.77 ]
 stop when time > 40u when v(xdut.good) < 0.35
@@ -40,31 +41,6 @@ if before gt 0.45 and after lt 0.45
   set coarse = $&coarse
 end
 destroy all
-
-* trim as a production test would: the code whose falling trip lies nearest 0.95 V, from
-* the code-0 trip and the 1.63 % step; picked at the run's temperature, not at 27 C
-if $coarse > 0
-  let trip0 = $coarse
-  let code = floor(ln(0.95/trip0)/0.0163 + 0.5)
-  if code lt 0
-    let code = 0
-  end
-  if code gt 15
-    let code = 15
-  end
-  let b3 = floor(code/8)
-  let b2 = floor((code - 8*b3)/4)
-  let b1 = floor((code - 8*b3 - 4*b2)/2)
-  let b0 = code - 8*b3 - 4*b2 - 2*b1
-  alterparam b0=$&b0
-  alterparam b1=$&b1
-  alterparam b2=$&b2
-  alterparam b3=$&b3
-  reset
-  echo "code = $&code"
-  let predicted = trip0*exp(code*0.0163)
-  set coarse = $&predicted
-end
 
 * power-up and release, fine fall at 0.25 mv/us from 60 mv above the
 * coarse trip (not above vdd - 10 mv) to 10 mv below it,
@@ -87,7 +63,7 @@ if $coarse > 0
   let tlast = time[length(time)-1]
   meas tran before find v(xdut.good) at=$&tslow
   let after = vecmin(v(xdut.good) + 2*(time lt tslow) + 2*(time gt tfine))
-  if tlast ge tend - 1n and before gt 0.45 and after lt 0.45
+  if tlast ge tend - 1n and before gt 0.45 and after lt 0.45 and trim_best ge 0
     meas tran ttrip when v(xdut.good)=0.45 fall=1 from=$&tslow
     meas tran trip find v(vdd) at=ttrip
     echo "trip_fall_v = $&trip"

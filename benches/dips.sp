@@ -1,19 +1,32 @@
 * dips: 150 mV, 100 ns supply dips at 1 MHz on 1.08 V
 .include ../ip/iw_por.sp
 xdut vdd 0 t0 t1 t2 t3 rst_n iw_por
-rt0 t0 0 1k
-rt1 t1 0 1k
-rt2 t2 0 1k
-rt3 t3 vdd 1k
 cl rst_n 0 50f
+
+* trim pins through 1 kohm to 0 or vdd, set by the trim pick
+.param b0=0 b1=0 b2=0 b3=0
+eb0 tb0 0 vdd 0 {b0}
+eb1 tb1 0 vdd 0 {b1}
+eb2 tb2 0 vdd 0 {b2}
+eb3 tb3 0 vdd 0 {b3}
+rt0 t0 tb0 1k
+rt1 t1 tb1 1k
+rt2 t2 tb2 1k
+rt3 t3 tb3 1k
 
 * released at 1.32 V, down to 1.08 V, then 20 dips from 100 us
 vsup vs vd pwl(0 0 10u 1.32 70u 1.32 80u 1.08 121u 1.08)
-* 100 ns at half depth: 10 ns edges, 90 ns flat
-vdip vd 0 pulse(0 -0.15 100u 10n 10n 90n 1u)
+* 100 ns at half depth: 10 ns edges, 90 ns flat; off while the code is picked
+.param depth=0
+vdip vd 0 pulse(0 {-depth} 100u 10n 10n 90n 1u)
 rs vs vdd 10
 
+.include trim_pick.inc
+
 .control
+alterparam depth=0.15
+reset
+alter @vsup[pwl] = [ 0 0 10u 1.32 70u 1.32 80u 1.08 121u 1.08 ]
 save v(vdd) v(rst_n)
 tran 10n 121u 0 20n
 * 1 fV: the supply starts at 0 V
@@ -25,7 +38,7 @@ let lowest = -1000
 meas tran before find share at=99u
 meas tran supply_min min v(vdd) from=100u to=121u
 meas tran lowest min share from=100u to=121u
-if before > 90 and lowest > -1000
+if before > 90 and lowest > -1000 and trim_best ge 0
   echo "rst_min_pct = $&lowest"
 end
 .endc

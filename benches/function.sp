@@ -4,8 +4,7 @@ xdut vdd 0 t0 t1 t2 t3 rst_n iw_por
 vsup vs 0 pwl(0 0 10u {vdd})
 rs vs vdd 10
 cl rst_n 0 50f
-* trim pins through 1 kohm to 0 or vdd; code 0, whose rising trip lies below every
-* corner's supply, until the code is picked
+* trim pins through 1 kohm to 0 or vdd, set by the trim pick
 .param b0=0 b1=0 b2=0 b3=0
 eb0 tb0 0 vdd 0 {b0}
 eb1 tb1 0 vdd 0 {b1}
@@ -20,49 +19,11 @@ rt3 t3 tb3 1k
 vlevel nlevel 0 {vdd}
 rlevel nlevel 0 1meg
 
+.include trim_pick.inc
+
 .control
 save v(vdd) v(rst_n)
 let level = @vlevel[dc]
-
-* trim as a production test would, from a code-0 trip on a 5 mv/us fall: the code whose
-* falling trip lies nearest 0.95 V by the 1.63 % step; picked at the run's temperature
-save v(xdut.good)
-let tdown = 40u + (level - 1.07)*10u
-alter @vsup[pwl] = [ 0 0 10u $&level 40u $&level $&tdown 1.07 100u 0.77 ]
-stop when time > 40u when v(xdut.good) < 0.35
-tran 100n 100u
-delete all
-meas tran before find v(xdut.good) at=40u
-let after = vecmin(v(xdut.good) + 2*(time lt 40u))
-let code = -1
-if before gt 0.45 and after lt 0.45
-  meas tran tgood when v(xdut.good)=0.45 fall=1 from=40u
-  meas tran trip0 find v(vdd) at=tgood
-  let code = floor(ln(0.95/trip0)/0.0163 + 0.5)
-  if code lt 0
-    let code = 0
-  end
-  if code gt 15
-    let code = 15
-  end
-  echo "code = $&code"
-end
-set picked = $&code
-destroy all
-reset
-let code = $picked
-if code ge 0
-  let b3 = floor(code/8)
-  let b2 = floor((code - 8*b3)/4)
-  let b1 = floor((code - 8*b3 - 4*b2)/2)
-  let b0 = code - 8*b3 - 4*b2 - 2*b1
-  alterparam b0=$&b0
-  alterparam b1=$&b1
-  alterparam b2=$&b2
-  alterparam b3=$&b3
-  reset
-end
-save v(vdd) v(rst_n)
 
 * release is timed from 1.15 v; a supply below 1.18 v (slow, 1.08 v)
 * never passes it with margin, so there it is timed from vdd - 30 mv
@@ -94,7 +55,7 @@ let tend = tzero + 2u
 alter @vsup[pwl] = [ 0 0 10u $&level $&tbrown $&level $&tlow1 0.4 $&trecover1 0.4 $&tup1 $&level $&tbrown2 $&level $&tlow2 0.4 $&trecover2 0.4 $&tup2 $&level $&tdip $&level $&tdipdown 0.8 $&tdipup 0.8 $&treturn $&level $&toff $&level $&tzero 0 $&tend 0 ]
 tran 50n $&tend
 let tlast = time[length(time)-1]
-if tlast ge tend - 1n and code ge 0
+if tlast ge tend - 1n and trim_best ge 0
 
   let ratio = 100*v(rst_n)/(abs(v(vdd)) + 1e-9)
   let half = v(rst_n) - 0.5*v(vdd)

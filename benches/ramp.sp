@@ -28,16 +28,21 @@ foreach code 0 15
   alterparam high=$&high
   reset
 
-  * coarse rise at 5 mv/us to 1.4 v, from 0.75 v held 50 us to settle
+  * coarse rise at 5 mv/us to 1.4 v, from 0.70 v held 50 us to settle
   * the start-up (good and ok are high for 40 us at the slow corner);
-  * slow runs stop at good, as the timer's end can stall ngspice
-  alter @vsup[pwl] = [ 0 0 10u 0.75 60u 0.75 190u 1.4 ]
+  * slow runs stop at good, as the timer's end can stall ngspice. a good
+  * already high at 60 us (a rising trip below 0.70 v) leaves the code unmeasured
+  alter @vsup[pwl] = [ 0 0 10u 0.70 60u 0.70 186u 1.4 ]
   stop when time > 60u when v(xdut.good) > 0.55
   tran 100n 190u
   delete all
   reset
   set coarse = 0
+  set early = 0
   meas tran before find v(xdut.good) at=60u
+  if before gt 0.45
+    set early = 1
+  end
   let after = vecmax(v(xdut.good)*(time gt 60u))
   if before lt 0.45 and after gt 0.45
     meas tran tgood when v(xdut.good)=0.45 rise=1 from=60u
@@ -47,19 +52,19 @@ foreach code 0 15
   destroy all
 
   * fine rise at 0.25 mv/us from 70 mv below the coarse trip (not below
-  * 0.75 v), after the same settling: at 1 mv/us the comparator lagged 15 mv;
+  * 0.70 v), after the same settling: at 1 mv/us the comparator lagged 15 mv;
   * with no trip below 1.4 v the supply never reaches it, the window is all
   set trip = 2
   if $coarse > 0
     let start = $coarse - 0.07
-    if start lt 0.75
-      let start = 0.75
+    if start lt 0.70
+      let start = 0.70
     end
     let finish = $coarse + 0.01
-    let tstart = 60u + (start - 0.75)*100u
+    let tstart = 60u + (start - 0.70)*100u
     let tslow = tstart + 10u
     let tfinish = tslow + (finish - start)*4m
-    alter @vsup[pwl] = [ 0 0 10u 0.75 60u 0.75 $&tstart $&start $&tslow $&start $&tfinish $&finish ]
+    alter @vsup[pwl] = [ 0 0 10u 0.70 60u 0.70 $&tstart $&start $&tslow $&start $&tfinish $&finish ]
     stop when time > $&tslow when v(xdut.good) > 0.55
     tran 100n $&tfinish
     delete all
@@ -102,7 +107,9 @@ foreach code 0 15
   end
   meas tran hold max ratio from=$&tlive to=$&thigh
   echo "hold_code{$code}_pct = $&hold"
-  set holds = ( $holds $&hold )
+  if $early eq 0
+    set holds = ( $holds $&hold )
+  end
 
   let good = v(xdut.good) - 0.5*v(vdd)
   meas tran before find good at=$&tlive

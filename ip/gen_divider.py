@@ -18,6 +18,8 @@ WEFF = WIDTH - 0.04     # the model's effective width
 PIECE = 120.0           # longest piece, um
 TAU = 5.5e-6            # compensation time constant, s
 C_DENSITY = 1.5e-15     # cap_cmim, F per um2
+CG_LENGTH = 0.095e-15   # rhigh to substrate, F per um of a 0.5 um line
+CG_PIECE = 0.107e-15    # rhigh to substrate, F per piece (heads)
 
 
 def falling_ratios():
@@ -58,16 +60,43 @@ def string_lines():
     return lines
 
 
+def substrate_cap(resistance):
+    """rhigh's own capacitance to the substrate, from an ac run of the kit's model"""
+    length = length_um(resistance)
+    pieces = max(1, math.ceil(length / PIECE))
+    return CG_LENGTH * length + CG_PIECE * pieces
+
+
 def compensation_lines():
+    # a string with distributed substrate capacitance Cg acts, to first order, as its
+    # resistor with Cg/2 to ground at each end and -Cg/6 across it; the caps across the
+    # segments are sized so that the capacitive division equals the resistive one
     parts = segments()
     top = parts[0][2]
     middle = sum(r for a, b, r in parts[1:16])
     bottom = parts[16][2]
-    lines = ["* ratio-matched compensation, equal time constants with GOOD = 1"]
-    for name, plus, minus, resistance in (("xct", "VDD", "TAP15", top),
-                                           ("xcm", "TAP15", "TAP0", middle),
-                                           ("xcb", "TAP0", "VSS", bottom)):
-        side = math.sqrt(TAU / resistance / C_DENSITY)
+    hyst = parts[17][2]
+    ground = {name: substrate_cap(r) for name, r in
+              (("top", top), ("middle", middle), ("bottom", bottom), ("hyst", hyst))}
+    tap15 = (middle + bottom) / (top + middle + bottom)
+    tap0 = bottom / (top + middle + bottom)
+    at15 = ground["top"] / 2 + ground["middle"] / 2
+    at0 = ground["middle"] / 2 + ground["bottom"] / 2
+    series_middle = TAU / middle
+    series_bottom = (tap15 - tap0) * series_middle / tap0 - at0
+    series_top = ((tap15 - tap0) * series_middle + tap15 * at15) / (1 - tap15)
+    # with GOOD low the hysteresis segment is in: its cap keeps NH on the string's ratio
+    total = top + middle + bottom + hyst
+    rise0, rise_h = (bottom + hyst) / total, hyst / total
+    at_h = ground["bottom"] / 2 + ground["hyst"] / 2
+    series_hyst = (rise0 - rise_h) * series_bottom / rise_h - at_h
+    lines = ["* compensation, ratio-matched with rhigh's own substrate capacitance taken in"]
+    for name, plus, minus, series, part in (("xct", "VDD", "TAP15", series_top, "top"),
+                                            ("xcm", "TAP15", "TAP0", series_middle, "middle"),
+                                            ("xcb", "TAP0", "NH", series_bottom, "bottom"),
+                                            ("xch", "NH", "VSS", series_hyst, "hyst")):
+        farads = series + ground[part] / 6
+        side = math.sqrt(farads / C_DENSITY)
         lines.append(f"{name} {plus} {minus} cap_cmim w={side:.2f}u l={side:.2f}u")
     return lines
 

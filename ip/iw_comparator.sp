@@ -5,16 +5,26 @@
 xmt1 TS NB VSS VSS sg13_lv_nmos w=1.5u l=10u ng=1
 xme1 TAIL EN TS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* input pair, 13.5 nA a side: IF 1.6, gm/ID 17 in moderate inversion for offset against speed,
-* two series 0.3/10 halves; 6 um2 a side
-xm1a D1 INP M1 VSS sg13_lv_nmos w=0.3u l=10u ng=1
-xm1b M1 INP TAIL VSS sg13_lv_nmos w=0.3u l=10u ng=1
-xm2a O1 INM M2 VSS sg13_lv_nmos w=0.3u l=10u ng=1
-xm2b M2 INM TAIL VSS sg13_lv_nmos w=0.3u l=10u ng=1
+* input pair, 13.5 nA a side: IF 0.8, gm/ID 21 in moderate inversion for offset against speed,
+* two series 0.6/10 halves; 12 um2 a side
+xm1a D1 INP M1 VSS sg13_lv_nmos w=0.6u l=10u ng=1
+xm1b M1 INP TAIL VSS sg13_lv_nmos w=0.6u l=10u ng=1
+xm2a O1 INM M2 VSS sg13_lv_nmos w=0.6u l=10u ng=1
+xm2b M2 INM TAIL VSS sg13_lv_nmos w=0.6u l=10u ng=1
+* layout dummies at the array's ends, shorted
+xdn1 VSS VSS VSS VSS sg13_lv_nmos w=0.6u l=10u ng=1
+xdn2 VSS VSS VSS VSS sg13_lv_nmos w=0.6u l=10u ng=1
 
-* pmos mirror load, IF 3, gm/ID 14: lower gm than the pair keeps its offset share small
-xm3 D1 D1 VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
-xm4 O1 D1 VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+* pmos mirror load, IF 3, gm/ID 14: lower gm than the pair keeps its offset share small;
+* two parallel 0.15/10 halves a side for the common centroid. 3 um2 a side: at 12 um2 the
+* gates on D1 set a mirror pole of about 0.9 us and the assert at typ took 1.1 us
+xm3a D1 D1 VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xm3b D1 D1 VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xm4a O1 D1 VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xm4b O1 D1 VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
+* layout dummies at the array's ends, shorted
+xdp1 VDD VDD VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xdp2 VDD VDD VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
 
 * second stage, pmos common source against one bias unit; short, so O1 carries little charge
 xm5 O2 O1 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1

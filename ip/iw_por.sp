@@ -1,7 +1,7 @@
 * iw_por: power-on reset and brown-out monitor, top level wiring
 .subckt iw_por VDD VSS T0 T1 T2 T3 RST_N
-xbias VDD VSS NB PB NREF BOK iw_ibias
-xvref VDD VSS NB PB NREF BOK VREF OK iw_vref
+xbias VDD VSS NB PB BOK iw_ibias
+xvref VDD VSS NB PB BOK VREF OK iw_vref
 xdiv VDD VSS T0 T1 T2 T3 GOOD VTAP iw_divider
 xcmp VDD VSS VREF VTAP NB PB VDD GOOD iw_comparator
 xtmr VDD VSS NB PB GOOD OK RST_N iw_timer
@@ -14,5 +14,4 @@ xwvtap VTAP VSS cparasitic c=3f
 xwgood GOOD VSS cparasitic c=4f
 xwok OK VSS cparasitic c=4f
 xwbok BOK VSS cparasitic c=3f
-xwnref NREF VSS cparasitic c=3f
 .ends iw_por

@@ -1,0 +1,39 @@
+* iw_comparator: delay from the inputs' crossing to GOOD falling, biased by iw_ibias
+.include ../ip/iw_ibias.sp
+xbias vdd 0 nb pb bok iw_ibias
+xdut vdd 0 inp inm nb pb vdd good iw_comparator
+vsup vs 0 pwl(0 0 10u {vdd})
+rs vs vdd 10
+
+* the timer's input: wire and a nand-sized pair
+cw good 0 4f
+xln gb good 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xlp gb good vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* inp at the vref level; inm from 30 mv below to 30 mv above it at 45 mv/us after settling,
+* both through 1 meg as from the reference and the divider tap
+vp sp 0 pwl(0 0 10u {vdd-0.425})
+rp sp inp 1meg
+vm sm 0 pwl(0 0 10u {vdd-0.455} 40u {vdd-0.455} 41.3333u {vdd-0.395})
+rm sm inm 1meg
+
+* supply read back in control
+vlevel nlevel 0 {vdd}
+rlevel nlevel 0 1meg
+
+.control
+save v(vdd) v(inp) v(inm) v(good)
+let level = @vlevel[dc]
+let half = level/2
+tran 10n 46u 0 20n
+let tlast = time[length(time)-1]
+meas tran before find v(good) at=39u
+meas tran after find v(good) at=45u
+if tlast ge 46u - 1n and before gt half and after lt half
+  meas tran tcross when v(inm)=v(inp) rise=1 from=39u
+  meas tran tfall when v(good)=$&half fall=1 from=39u
+  let delay = (tfall - tcross)*1e6
+  echo "t_fall_us = $&delay"
+end
+.endc
+.end

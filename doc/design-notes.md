@@ -190,3 +190,106 @@ terminal on VDD, moved the figure from 12.1 to 14.3 mV, so the change is a diffe
 the fixed-seed samples, and a 30-sample sigma carries about 13 % of sampling error. The row is
 met at 14.3 mV against 15 mV, which leaves little margin; a longer mismatch run is not built
 yet.
+
+## Untrimmed spread led by the reference sink's mirror
+A 200-sample untrimmed run (seed 7) gave σ = 12.9 mV against the row's 15 mV, so the margin was
+thin. The share of each block was found by switching the kit's mismatch off (`mm_ok=0`) on
+every device but those named, 48 samples each at typ, seed 7, on development copies of commit
+3fc0f47's netlists:
+
+| mismatch in | σ of the untrimmed trip |
+|---|---|
+| every device | 12.5 mV |
+| iw_ibias alone | 8.8 mV |
+| iw_vref alone | 3.9 mV |
+| the loop diode xm1 (iw_ibias) and the reference sink xms1 (iw_vref) alone | 9.5 mV |
+| iw_comparator alone | 6.0 mV |
+| iw_divider alone | 1.1 mV |
+
+The sink mirrored the loop's own diode, both W/L 1/10 near weak inversion (gm/ID 25). A
+threshold offset between them moves the sink current by about 2.5 % per mV, and the reference
+diode (gm/ID 13) turns that into about 4 mV of trip per mV. The diode's offset also moves the
+loop current, which the mirror error adds to. Three attempts, on development copies:
+- xm1 and the sink each as two 2/10 units in series (four times the area, the same W/L):
+  the start-up row at slow read 5.82 us against 5 us, because xm1 and the sink load the loop
+  node NREF, whose gate area sets the loop's settling. Not kept.
+- xm1 at twice and the sink at four times the area, with the comparator's pair and load at
+  12 um² a side: σ 9.5 mV (48 samples), start-up at slow 4.62 us. Not kept.
+- The sink mirrors the NB buffer diode instead, both as two 2/10 units in series (40 um²), so
+  that neither sits on the loop node, and the comparator's pair and PMOS load are two series
+  0.6/10 halves a side (12 um² each, pair IF 0.8): σ 7.8 mV (48 samples), start-up at slow
+  4.43 us. Kept. The NREF port of iw_ibias and iw_vref went with it.
+The 200-sample run of that design (seed 7, schematic, on a copy of the working tree before
+commit) gave σ = 8.17 mV. Once the core was drawn, the brownout bench showed the price of the
+larger load: 12 um² of load gates on D1 set a mirror pole of about 0.9 us, and the assert at typ
+took 1.1 us (schematic) where it had taken 0.3 us, so the whole-circuit function bench missed its
+"asserted before 0.8 V" event at typ and slow. The load went back to 3 um² a side, as two parallel
+0.15/10 halves for the common centroid; the pair keeps its 12 um². The assert at typ then read
+0.33 us (schematic, with the divider compensation of the time). The figure of the design as
+committed is in the README (`make mismatch`).
+
+## Slow supply ramps
+The node's storage capacitor can take the supply up over 100 ms or more. In a probe of the first
+circuit, 100 ms and 1 s ramps of the whole circuit stopped with "timestep too small" at NREF when
+the transient's maximum step was 50 us, at the start-up kick and at the OK edge; with 2 us
+(100 ms) or 10 us (1 s) the same runs held reset and released. The slowramp bench therefore runs
+its 100 ms ramp with a 2 us maximum step, and a run of that length ends a few ns short of its
+stop time, which the bench allows for.
+At 12 mV/ms the supply moves only 0.6 mV during the whole release delay, so the static rising
+trip taken on a 0.25 mV/us ramp (as the ramp bench does) lies a fraction of a millivolt above the
+point where GOOD rises on the slow ramp, tens of microseconds earlier. Timed from the static
+trip, a correct release read −1.8 us at typ and the hold window took in the release itself.
+The bench now ends the hold window and starts the release delay where GOOD rises on the slow ramp,
+and a row of its own holds that supply within 5 mV of the static rising trip, so a GOOD that
+rose before the reference was valid still fails.
+
+## Trim pick in every bench
+The brownout and function benches picked their code from a code-0 trip at the run's temperature,
+and the dips bench held code 8, whose trip at fast (888 mV) lay below the dips. A part is trimmed
+once at 27 C, so every bench that needs a code now includes one control fragment
+(`benches/trim_pick.inc`): at 27 C for the run's process corner it measures code 8 on a 5 mV/us
+fall, then the predicted code and its neighbour toward 0.95 V on 1 mV/us falls, and keeps the
+nearer; the deck's own runs follow at the run's temperature. ngspice sets 27 C with
+`option temp=27` after each `reset`, because a reset restores the deck's temperature. A measure
+lives in its run's plot and is lost with `destroy all`, so the fragment carries each trip over in
+a shell variable. The fragment finds code 7 at typ (trip 946 mV on its 1 mV/us fall), as the trim
+bench does.
+
+## GOOD early on the 10 us ramp at code 15
+On the 10 us ramp at typ and code 15, GOOD rose at 1.134 V, 27 mV below the static rising trip
+(1.161 V). Development copies of the netlists of the time were run through the ramp bench at
+typ: with the bottom compensation cap sized for the string with the hysteresis segment in, GOOD
+rose 15 mV early, and with no compensation caps at all, 16 mV early. The caps therefore caused
+about 11 mV directly. With the supply held at 0.95 V for 20 us first and then raised at the same
+0.132 V/us, GOOD rose late instead (1.252 V with the caps, 1.191 V without), so the rest needs the
+bias still settling as well. The next entry found why the caps were wrong at all.
+
+## Divider compensation without rhigh's own capacitance
+The crossings run (below) showed the tap ratio 8 % low at the end of a 10 us ramp and settling
+for about 30 us, longer than with no compensation at all. An ac run of the kit's rhigh model gives
+0.095 fF per um of a 0.5 um line to the substrate, 0.64 pF for the whole string, as large as the
+compensation caps themselves (0.6 to 2.7 pF). To first order a line with capacitance Cg to the
+substrate is its resistor with Cg/2 to ground at each end and −Cg/6 across it; with those terms the
+caps' division at TAP0 came out 22 % below the resistive ratio, so every fast edge moved the tap
+and the mismatched charge then settled through megohms. `ip/gen_divider.py` now sizes the caps
+with the substrate terms taken in, and adds a cap across the hysteresis segment so that the
+string is also compensated with GOOD low. On the divider alone at typ, code 8 (development deck),
+the ratio at the end of a 10 us ramp is 1.4 % low with GOOD high and 2.9 % low with GOOD low
+(12 % and 15 % before), and on a 0.1 V/us fall 1.6 % high (8.5 % before). The assert is no longer
+helped by a tap that ran ahead of the supply: at typ it went from 0.33 to 0.82 us (schematic,
+brownout bench). The caps grow from 2,700 to 4,500 um².
+
+## First-stage wiring slowed the drawn comparator
+On its own bench (`signoff/iw_comparator.toml`, input crossing at 45 mV/us to GOOD), the drawn
+comparator was 0.23 us (typ) to 0.32 us (slow) slower than its schematic, 1.32 us at slow against
+the row's 1.5 us. Deleting wiring capacitors one net at a time from the extracted netlist put
+0.23 us of it on the 3.4 fF of O1, the first stage's output, which carries 13.5 nA and has almost
+no device load, so each fF there costs about 0.07 us. The tracks were reordered so that O1 runs
+short and away from D1 and EN, and the second-stage PMOS was placed beside the load array: O1's
+wiring fell to 3.25 fF and the delay at slow to 1.28 us (extracted; schematic 0.96 us). With the
+load later cut to two parallel 0.15/10 halves a side (see the untrimmed spread entry), the four
+load gates were joined by one Metal1 strap across the row, so that no D1 gate wire runs beside
+an O1 drain wire, and the channel tracks were reordered: O1 carries 2.52 fF and the delay reads
+0.63, 0.79 and 0.47 us at typ, slow and fast (extracted; schematic 0.45, 0.55 and 0.34 us). The
+kit's PMOS PCell draws a 0.15 um device with widened contact ends, 10.74 um long where 10.68 um
+was expected, so the script reads the device's extent from the generated cell.
