@@ -35,7 +35,7 @@ layout: deps
 	  $(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
 	done
 
-mismatch: deps
+mismatch: layout
 	signoff sim signoff/por.toml untrimmed --corner typ --samples 200 --seed 7 --out build/mismatch
 
 # one corner a worker; a missed row ends signoff sim with exit 1, so every run is kept and

@@ -50,7 +50,7 @@ another run.
    * - R5
      - The mismatch budget sat on the row's limit (σ 15 mV).
      - medium
-     - Design σ ≤ 12 mV; see V1 for the repair that brought it to 8.2 mV.
+     - Design σ ≤ 12 mV; see V1 for the repair that brought it to 8.9 mV.
      - row untrimmed_spread (30 samples); ``make mismatch`` (200 samples)
    * - R6
      - The assert path works below the headroom floor (0.62 to 0.90 V at slow).
@@ -129,7 +129,7 @@ another run.
      - The reference sink now mirrors a 40 um² NB diode instead of the loop's diode, itself
        40 um²; the comparator's pair and load are 12 um² a side (design notes, "Untrimmed
        spread led by the reference sink's mirror").
-     - row untrimmed_spread; ``make mismatch``: σ 8.17 mV on 200 samples, schematic
+     - row untrimmed_spread; ``make mismatch``: σ 8.93 mV on 200 samples, drawn core extracted
    * - V2
      - No bench for slow ramps of a storage capacitor; 100 ms runs stopped with a 50 us step.
      - medium
@@ -146,9 +146,11 @@ another run.
    * - V4
      - GOOD rises 26 mV below the static rising trip on the 10 us ramp at code 15.
      - low
-     - Confirmed in part by runs: the compensation caps cause about 11 mV, the bias still
-       settling the rest (design notes, "GOOD early on the 10 us ramp at code 15"). RST_N is
-       held by the release delay, so nothing was changed.
+     - Confirmed by runs: the compensation caps caused about 11 mV directly, and they were
+       wrong because rhigh's own substrate capacitance (0.64 pF) was left out of their sizing.
+       The caps are now sized with it, and GOOD rises at 1.320 V at typ and code 15 (design
+       notes, "GOOD early on the 10 us ramp at code 15" and "Divider compensation without
+       rhigh's own capacitance").
      - row reset_hold at code 15; the ramp bench prints ``good_code15_v``
    * - V5
      - Two documentation folders and two review tables.

@@ -74,7 +74,10 @@ tmp = tempfile.mkdtemp(prefix="iw_comparator_")
 gen = os.path.join(tmp, "gen.py")
 with open(gen, "w") as f:
     f.write(GEN)
-env = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout"))
+# the kit's pcell library writes its modules under fixed names in the temp folder, which two
+# builds at once shared and deleted under each other
+env = dict(os.environ, TMPDIR=tmp,
+           KLAYOUT_PATH=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout"))
 cells = {}
 
 

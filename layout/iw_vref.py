@@ -97,6 +97,9 @@ def pcell(kind, w, l, name, folder):
     env = dict(os.environ)
     env["KLAYOUT_PATH"] = os.path.join(env.get("PDK_ROOT", "/opt/pdk"),
                                        "ihp-sg13g2/libs.tech/klayout")
+    # the kit's pcell library writes its modules under fixed names in the temp folder,
+    # which two builds at once shared and deleted under each other
+    env["TMPDIR"] = folder
     subprocess.run(["klayout", "-zz", "-rd", f"kind={kind}", "-rd", f"w={w:g}u",
                     "-rd", f"l={l:g}u", "-rd", f"name={name}", "-rd", f"out={out}",
                     "-r", script], check=True, env=env, stdout=subprocess.DEVNULL)

@@ -4,26 +4,29 @@ iw_por is a nanopower power-on reset and brown-out monitor for the 1.2 V core do
 energy-autonomous sensor node, on IHP SG13G2. It holds RST_N low while the supply ramps up,
 releases it a bounded delay after the supply passes its rising trip, and pulls it low within
 about a microsecond when the supply sags through the falling trip of 0.95 V, which four static
-trim pins set in steps of about 16 mV. It draws about 220 nA at 1.2 V.
+trim pins set in steps of about 16 mV. It draws about 240 nA at 1.2 V.
 
 A beta-multiplier current reference in weak inversion biases every block. The reference is a
 PMOS diode in moderate inversion, referred to VDD, whose drop (about 0.425 V) has nearly zero
-temperature coefficient with the beta multiplier's current. The comparator trips where
-VDD − VREF equals the supply's share across the top of an rhigh divider, so the falling trip is
-drop / (1 − r), with r the tap ratio that the trim code selects. GOOD shorts a bottom segment
-of the divider, which gives every code the same ratio of rising to falling trip. A
-current-starved cap_cmim timer with a Schmitt trigger delays the release. OK gates the whole
-decision path: it is high only when the supply is above about 0.6 V and the bias has reached
-50 % of its regulated current (the design value of the bias-ok flag), and while it is low VREF
-is clamped to VSS. Every device is sized
-from EKV all-region theory on fitted n, Kp and Early voltage (`make sizing`).
+temperature coefficient with the beta multiplier's current; its sink mirrors a 40 um² copy of
+the bias, so that the mirror's offset does not dominate the trip spread. The comparator trips
+where VDD − VREF equals the supply's share across the top of an rhigh divider, so the falling
+trip is drop / (1 − r), with r the tap ratio that the trim code selects. GOOD shorts a bottom
+segment of the divider, which gives every code the same ratio of rising to falling trip; the
+string's compensation caps are sized with rhigh's own substrate capacitance, in both GOOD
+states. A current-starved cap_cmim timer with a Schmitt trigger delays the release. OK gates the
+whole decision path: it is high only when the supply is above about 0.6 V and the bias has
+reached 50 % of its regulated current (the design value of the bias-ok flag), and while it is
+low VREF is clamped to VSS. Every device is sized from EKV all-region theory on fitted n, Kp and
+Early voltage (`make sizing`). The reference and the comparator are drawn (`make layout`), and
+every whole-circuit row simulates their extracted netlists.
 
 ```
  VDD ─┬──────────────┬────────────────────┬─────────────────────┬───────────┐
       │              │                    │                     │           │
  ┌────┴─────┐ NB  ┌──┴─────────┐ VREF  ┌──┴───────────┐  GOOD ┌──┴──────────┐│
  │ iw_ibias ├────►│ iw_vref    ├──────►│INP           ├──────►│ iw_timer    ├┴─► RST_N
- │ beta mult│ PB  │ PMOS diode │       │ iw_comparator│   │   │ 20 nA→cmim  │   (50 fF)
+ │ beta mult│ PB  │ PMOS diode │       │ iw_comparator│   │   │ 18 nA→cmim  │   (50 fF)
  │ + kick   ├────►│ drop + OK  ├─OK────┼──────────────┼───┼──►│ Schmitt     │
  │ + BOK    ├BOK─►│ VREF clamp │    ┌─►│INM    EN = 1 │   │   │ GOOD∧DONE∧OK│
  └────┬─────┘     └────────────┘    │  └──────────────┘   │   └─────────────┘
@@ -35,45 +38,121 @@ from EKV all-region theory on fitted n, Kp and Early voltage (`make sizing`).
 
 ## Results
 
-Figures from `signoff run signoff/por.toml` on a clean clone of commit b5ad9f6 (2026-12-25),
-schematic netlists with estimated wire loads; nothing is drawn or extracted yet, and no figure
-here comes from the model. The trim code is found at 27 C for each process corner (codes 7, 3
-and 12 at typ, slow and fast) and kept at the corner's supply and temperature. The corners are
-typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C).
+Figures from `make layout && signoff run signoff/por.toml` on a clean clone of commit 5b4b6f8
+(2026-12-25), with iw_vref and iw_comparator extracted from their drawn layouts and iw_ibias,
+iw_divider and iw_timer simulated as schematics with estimated wire loads between the cells
+(signoff's table calls such a run "schematic", because not every cell is drawn). No figure here
+comes from a model. The trim code is found at 27 C for each process corner (codes 7, 3 and 12 at
+typ, slow and fast) and kept at the corner's supply and temperature. The corners are typ (tt,
+1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C).
 
 | row | limit | typ | slow | fast | state |
 |---|---|---|---|---|---|
-| falling trip after trim | 920–980 mV | 943.2 mV | 959.3 mV | 961.3 mV | met |
-| hysteresis | 60–140 mV | 71.1 mV | 72.0 mV | 73.1 mV | met |
-| reset hold, 10 us ramp, codes 0 and 15 | ≤ 10 % | 0.0036 % | 3.42 % | 0.0035 % | met |
-| reset hold, 1 ms ramp, codes 0 and 15 | ≤ 10 % | 0.0007 % | 0.0006 % | 0.0028 % | met |
-| release after 1.15 V, 10 us ramp, codes 0 / 15 | 5–50 us | 18.7 / 20.0 us | 32.8 / 34.5 us | 8.2 / 9.3 us | met |
-| assert at 0.1 V/us | ≤ 3 us | 0.30 us | 0.64 us | −0.035 us | met |
-| quiescent current at 1.2 V (budget 250 nA) | ≤ 500 nA | 218.3 nA | – | – | met |
-| untrimmed trip sigma, 30 samples, code 8 | ≤ 15 mV | 14.3 mV | – | – | met |
+| falling trip after trim | 920–980 mV | 942.9 mV | 958.9 mV | 960.2 mV | met |
+| hysteresis | 60–140 mV | 77.0 mV | 81.6 mV | 75.3 mV | met |
+| reset hold, 10 us ramp, codes 0 and 15 | ≤ 10 % | 0.0036 % | 3.33 % | 0.0035 % | met |
+| reset hold, 1 ms ramp, codes 0 and 15 | ≤ 10 % | 0.0003 % | 0.0004 % | 0.0028 % | met |
+| release after 1.15 V, 10 us ramp, codes 0 / 15 | 5–50 us | 20.4 / 22.4 us | 35.5 / 38.2 us | 9.3 / 10.9 us | met |
+| assert at 0.1 V/us | ≤ 3 us | 1.12 us | 1.19 us | 0.82 us | met |
+| quiescent current at 1.2 V (budget 250 nA) | ≤ 500 nA | 239.6 nA | – | – | met |
+| untrimmed trip sigma, 30 samples, code 8 | ≤ 15 mV | 8.79 mV | – | – | met |
 | dips at 1.08 V, 150 mV / 100 ns at 1 MHz (stretch) | ≥ 10 % | 99.8 % | 99.7 % | 99.8 % | met |
-| trip drift at 0 / 70 C (stretch) | ±15 mV | +1.0 / −0.8 mV | +3.9 / −6.5 mV | −5.0 / +12.5 mV | met |
+| trip drift at 0 / 70 C (stretch) | ±15 mV | +1.4 / −1.5 mV | +4.0 / −7.1 mV | −4.3 / +12.0 mV | met |
 | function, whole sequence | 0 misses | 0 | 0 | 0 | met |
-| start-up settle after 0.9 V, 10 us ramp | ≤ 5 us | 3.61 us | 3.91 us | 3.89 us | met |
+| start-up settle after 0.9 V, 10 us ramp | ≤ 5 us | 3.80 us | 4.42 us | 3.68 us | met |
 | start-up settle after 0.9 V, 1 ms ramp | ≤ 5 us | 0 us | 0 us | 0 us | met |
-| trip at codes 0 / 15, 27 C (reach) | – | 840 / 1076 mV | 909 / 1164 mV | 778 / 997 mV | recorded |
+| 100 ms ramp: reset hold until GOOD (project row) | ≤ 10 % | 0.0003 % | 0.00003 % | 0.0028 % | met |
+| 100 ms ramp: release after GOOD (project row) | 5–50 us | 17.4 us | 29.5 us | 8.8 us | met |
+| 100 ms ramp: GOOD against the static rising trip (project row) | ±5 mV | −1.1 mV | −1.4 mV | −0.8 mV | met |
+| trip at codes 0 / 15, 27 C (reach) | – | 840 / 1076 mV | 909 / 1164 mV | 778 / 996 mV | recorded |
 | model against transistors | ±10 mV | – | – | – | not built |
 | logic bench, reset test, flow | – | – | – | – | not built |
 
-At fast the reset asserts 35 ns before the supply falls through the static falling trip that
-the same deck finds on a slow segment: at 0.1 V/us the trip sits about 3.5 mV higher than the
-static one. The untrimmed sigma moves by about 2 mV when the netlist's device order changes
-(design notes), so its margin is thinner than the figure alone shows. The start-up figure of 0
-on the 1 ms ramp means that the bias and the drop were settled before the supply reached
-0.9 V. The dips bench holds code 8, whose falling trip at fast (888 mV) lies below the dips'
-0.93 V floor, so there it does not test the trimmed part. Copies of the bench with the trim pins
-tied to the trimmed codes (7, 3 and 12) were run once with `signoff sim` on clones of commit
-8935715: 99.77 %, 99.72 % and 99.81 % at typ, slow and fast, the same figures as code 8.
+The start-up figure of 0 on the 1 ms ramp means that the bias and the drop were settled before
+the supply reached 0.9 V. On the 10 us ramp GOOD rises late rather than early: at typ it rises at
+1.164 V for code 0 and 1.320 V for code 15 (static rising trips 0.907 and 1.161 V), because the
+reference is valid only about 4 us after the supply passes 0.9 V; at slow it rises at the end of
+the ramp. The release, timed from 1.15 V, stays inside its window at every corner.
 
-The whole of CI (`.ci/run` on a clean clone of commit b2c3073 with an empty HOME, 8 cores)
-took 214 s of wall time, of which the signoff run is about 3.4 minutes (its spec check 181 s)
-and gave the same figures as the run above. Every miss and every part not built yet is in
-`signoff/pending`, which CI prints.
+The untrimmed row's 30 samples read 8.79 mV; `make mismatch` (the same row on 200 samples, seed
+7, drawn core extracted, on the same clone) reads σ = 8.93 mV, with trips from 937.5 to
+978.8 mV. Before the reference sink and the comparator's pair were resized, 200 samples read
+12.9 mV (design notes, "Untrimmed spread led by the reference sink's mirror").
+
+### The drawn core
+
+Each drawn cell has a configuration of kind analog of its own, with the three corners and one row
+on that block alone, biased by iw_ibias (schematic) and loaded by its next stage.
+
+Figures from `signoff run signoff/iw_vref.toml` and `signoff run signoff/iw_comparator.toml` on
+the same clone (extracted netlists; both runs end in SIGNOFF PASS):
+
+| cell | DRC (kit's main and maximal decks) | LVS | area | wiring | row | typ | slow | fast |
+|---|---|---|---|---|---|---|---|---|
+| iw_vref | no violation | 28 devices, 7 ports match | 1339 um² | 67.2 fF | drop VDD − VREF, 380–475 mV | 426.1 mV | 463.2 mV | 399.4 mV |
+| iw_comparator | no violation | 20 devices, 8 ports match | 931 um² | 46.9 fF | input crossing at 45 mV/us to GOOD, ≤ 1.5 us | 0.63 us | 0.79 us | 0.46 us |
+
+The drop's limits are the drops that the 16 trim codes bring to a 0.95 V trip (376 to 480 mV by
+the divider's tap ratios), 4 to 5 mV inside them. The comparator's limit is its share of the
+3 us assert budget. Each configuration holds a planted layout slip, caught by its LVS: in
+iw_comparator one half of the INP side of the pair takes INM at its gate
+(`tests/faults/comparator_pair_crossed.patch`), in iw_vref the sink cascode's gate is wired to
+NB in place of its bias VC (`tests/faults/vref_cascode_gate.patch`). Signoff runs no density
+or antenna rules on these cells, and no mismatch on their own benches.
+
+The input pair of iw_comparator (both series halves a side) is a common-centroid array with a
+dummy at each end, and its PMOS load (two parallel halves a side) is matched the same way. In
+iw_vref the reference diode's three units share one diffusion row between dummies, and the sink
+stands beside its cascode. Every dummy is in the schematic too, shorted. Each cell has a ptap row
+for its NMOS and a 1 um ntap strip in every well. The pictures are rendered from the built GDS by
+`layout/render.py`:
+
+![iw_vref](doc/iw_vref.png)
+
+![iw_comparator](doc/iw_comparator.png)
+
+### Crossings of the ranges
+
+`make crossings` ran the shortest bench of each block once at the crossings that the
+specification's ranges allow, with the drawn core extracted, on a clean clone of commit 5b4b6f8
+(with the layout scripts' temp-folder change of the next commit, which draws the same cells).
+Each corner keeps the trim code found at 27 C for its process and passives. The trim, ramp and
+reset rows sweep their own supply, so at those rows ff_hot_low equals fast and ss_cold_high
+equals slow.
+
+| crossing | process, supply, temp, passives | start-up ≤ 5 us | trip after trim 920–980 mV (code) | hysteresis | assert ≤ 3 us | release 5–50 us | iq (recorded) |
+|---|---|---|---|---|---|---|---|
+| ss_hot | ss, 1.08 V, 70 C, wcs | 4.31 us | 947.8 mV (3) | 78.4 mV | 1.17 us | 23.3 / 25.6 us | 225 nA |
+| ff_cold | ff, 1.32 V, 0 C, bcs | 3.85 us | 943.9 mV (12) | 75.6 mV | 0.93 us | 14.8 / 16.4 us | 304 nA |
+| ff_hot_low | ff, 1.08 V, 70 C, bcs | 2.21 us | 960.2 mV (12) | 75.3 mV | 0.81 us | 9.3 / 10.9 us | 458 nA |
+| ss_cold_high | ss, 1.32 V, 0 C, wcs | **5.09 us** | 958.9 mV (3) | 81.6 mV | 1.34 us | 35.5 / 38.2 us | 157 nA |
+| ss_fastpass | ss, 1.08 V, 0 C, res and cap bcs | 3.53 us | 979.5 mV (0) | 79.9 mV | 0.93 us | **code 15 never released** | 266 nA |
+| ff_slowpass | ff, 1.32 V, 70 C, res and cap wcs | 4.38 us | **897.2 mV (15)** | 73.4 mV | 1.28 us | 19.3 / 21.0 us | 293 nA |
+
+Reset was held on the 10 us ramp at every crossing (at most 3.33 %). Three cases miss and stand
+in `signoff/pending`. At ss_cold_high the reference's drop enters its 2 % band 5.09 us after the
+supply passes 0.9 V, 0.09 us late, after the bias itself at 4.67 us. With passives against
+transistors the trim runs out of reach: the bias current follows rhigh's corner, and the drop
+with it, so the untrimmed trip at code 8 spans 1.385:1 over these two crossings against the trim's
+1.28:1. At ff with slow passives code 15 trips at 902 mV at 27 C, and at ss with fast passives
+code 0 trips at 985 mV at 27 C and code 15's rising trip (1.352 V) lies above the 1.32 V supply,
+so the ramp bench's code-15 release never comes. The crossings run found two more faults that
+are mended: the start-up row missed at 1.32 V (5.41 and 5.46 us, schematic) while the OK detector hung on NB,
+and the divider's compensation left out rhigh's substrate capacitance (design notes).
+
+### The whole of CI
+
+@CI@
+
+Every miss and every part not built yet is in `signoff/pending`, which CI prints. Not done yet:
+the Python error and noise model (`make model`, row model_trip and its planted fault), the strobed
+brown-out mode (iw_strobe, iw_osc, the logic bench, reset test and flow rows, the logic fault),
+the datasheet (`make datasheet`), and a bias nearer the specification's 30 nA (iw_ibias draws
+87 nA, 36 of it in the output buffers that keep the start-up row met). The specification also asks
+for two of the kit's rules (LU.b and the wide-metal spacing) measured by a script of the
+project's own. The sign-off's DRC runs the kit's main and maximal decks, which hold both rules,
+and the project writes no second check of what its sign-off checks; the item stays open as
+`rule_scripts`.
 
 ## Ports
 
@@ -85,34 +164,37 @@ and gave the same figures as the run above. Every miss and every part not built 
 
 | cell | ports (in order) | job | design current at 1.2 V, typ |
 |---|---|---|---|
-| iw_ibias | VDD VSS NB PB NREF BOK | beta multiplier (8:1 with a cascode on the ratio-8 side, 3.25 MΩ rhigh), NB and PB buffered outside the loop, start-up kick, bias-ok flag | 18 nA a unit: 36 nA core, 36 nA buffers, 5 nA cascode bias, 10 nA flag |
-| iw_vref | VDD VSS NB PB NREF BOK VREF OK | PMOS-diode drop below VDD, cascoded sink, OK detector, VREF clamp | 27 nA |
-| iw_divider | VDD VSS T0 T1 T2 T3 GOOD VTAP | 20 MΩ rhigh string, 16 geometric taps, transmission-gate tree, GOOD-switched segment, ratio-matched cap_cmim | 60 nA |
-| iw_comparator | VDD VSS INP INM NB PB EN GOOD | NMOS pair in moderate inversion, two stages, GOOD = 1 while INP > INM | 27 nA, 45 nA while GOOD = 0 |
+| iw_ibias | VDD VSS NB PB BOK | beta multiplier (8:1 with a cascode on the ratio-8 side, 3.25 MΩ rhigh), NB and PB buffered outside the loop, start-up kick, bias-ok flag | 18 nA a unit: 36 nA core, 36 nA buffers, 5 nA cascode bias, 10 nA flag |
+| iw_vref | VDD VSS NB PB BOK VREF OK | PMOS-diode drop below VDD, cascoded sink from NB, OK detector on its own NB copy, VREF clamp; drawn | 45 nA |
+| iw_divider | VDD VSS T0 T1 T2 T3 GOOD VTAP | 20 MΩ rhigh string, 16 geometric taps, transmission-gate tree, GOOD-switched segment, compensation caps sized with rhigh's substrate capacitance | 60 nA |
+| iw_comparator | VDD VSS INP INM NB PB EN GOOD | NMOS pair in moderate inversion, two stages, GOOD = 1 while INP > INM; drawn | 27 nA, 45 nA while GOOD = 0 |
 | iw_timer | VDD VSS NB PB GOOD OK RST_N | 18 nA into 0.52 pF, Schmitt trigger, delayed DONE, RST_N = GOOD ∧ DONE ∧ OK | 18 nA while timing, leakage after |
-| iw_por | VDD VSS T0 T1 T2 T3 RST_N | the top, wiring and estimated wire loads | 220 nA (218 nA measured, row iq) |
+| iw_por | VDD VSS T0 T1 T2 T3 RST_N | the top, wiring and estimated wire loads between the cells | 240 nA (239.6 nA measured, row iq) |
 
 BOK is a port added to the architecture's iw_ibias and iw_vref, because the reset must not
 depend on a ratio of two mirrors that holds at any current (design notes, "GOOD before the
-bias on a 10 us ramp").
-NREF, the bias loop's own NMOS gate, is a port added to the same two cells: the reference
-sink must match the loop's diode, while every other load hangs on the buffered NB and PB so
-that the loop settles within the start-up row.
+bias on a 10 us ramp"). PB reaches iw_comparator's port list but no device in it.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine with the tools below:
 
     make sim                 # every bench at the typical corner, with its table; make sim CORNER=slow
-    make test                # pytest, then signoff run on each configuration in signoff/
+    make test                # pytest, make layout, then signoff run on each configuration in signoff/
 
 `make sizing` prints the fits and the gm/ID, gm/gds and fT tables from ngspice sweeps of
 sg13_lv_nmos and sg13_lv_pmos, then one table a block of each device's ID, IF, gm/ID, W and L,
 and checks every device in `ip/` against it. `make divider` rewrites `ip/iw_divider.sp` from
-`ip/gen_divider.py`. `make layout`, `make model` and `make datasheet` are not built yet.
+`ip/gen_divider.py`. `make layout` writes `build/gds/iw_vref.gds` and
+`build/gds/iw_comparator.gds` from the gdstk scripts in `layout/`, which take each device from
+the kit's KLayout PCells. `make mismatch` runs the untrimmed row on 200 samples (seed 7), and
+`make crossings` runs the shortest benches at the crossings of the ranges
+(`benches/crossings.toml`); both are too long for CI, and their results are recorded above.
+`make model` and `make datasheet` are not built yet.
 
 The project needs ngspice (45) with the kit's OSDI models, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3.11 with numpy and pytest (installed by `make`), and `signoff`, the
+`$PDK_ROOT`, KLayout with the kit's PCell library, Magic and Netgen (for signoff's extraction
+and LVS), Python 3.11 with numpy, pytest and gdstk (installed by `make`), and `signoff`, the
 project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
@@ -126,8 +208,9 @@ every node for the same reason.
 | folder | contents |
 |---|---|
 | `ip/` | one hand-written subcircuit a block; `iw_divider.sp` is written by `gen_divider.py` |
-| `benches/` | ngspice decks, and the trim search (`trim.py`), a command bench |
+| `layout/` | one gdstk script a drawn cell, and `render.py` for the pictures in `doc/` |
+| `benches/` | ngspice decks, the trim pick that they include (`trim_pick.inc`), the trim search (`trim.py`, a command bench), and the crossings configuration |
 | `sizing/` | the EKV sizing tool and `devices.toml`, the choice of ID, IF and L for every device |
-| `signoff/` | `por.toml`, the locked limits `por.limits.toml`, and `pending` |
+| `signoff/` | `por.toml`, the locked limits `por.limits.toml`, `iw_vref.toml`, `iw_comparator.toml`, and `pending` |
 | `tests/` | pytest tests; `cases/` holds the inputs they write; `faults/` the planted faults |
-| `docs/`, `doc/` | design notes, the review findings and what guards them, the design review record |
+| `doc/` | the design notes, the design review record, and the layout pictures |

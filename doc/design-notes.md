@@ -225,8 +225,9 @@ larger load: 12 um² of load gates on D1 set a mirror pole of about 0.9 us, and 
 took 1.1 us (schematic) where it had taken 0.3 us, so the whole-circuit function bench missed its
 "asserted before 0.8 V" event at typ and slow. The load went back to 3 um² a side, as two parallel
 0.15/10 halves for the common centroid; the pair keeps its 12 um². The assert at typ then read
-0.33 us (schematic, with the divider compensation of the time). The figure of the design as
-committed is in the README (`make mismatch`).
+0.33 us (schematic, with the divider compensation of the time). On the committed design
+`make mismatch` (200 samples, seed 7, drawn core extracted; run named in the README) reads
+σ = 8.93 mV against the aim of 11 mV.
 
 ## Slow supply ramps
 The node's storage capacitor can take the supply up over 100 ms or more. In a probe of the first
@@ -262,7 +263,11 @@ typ: with the bottom compensation cap sized for the string with the hysteresis s
 rose 15 mV early, and with no compensation caps at all, 16 mV early. The caps therefore caused
 about 11 mV directly. With the supply held at 0.95 V for 20 us first and then raised at the same
 0.132 V/us, GOOD rose late instead (1.252 V with the caps, 1.191 V without), so the rest needs the
-bias still settling as well. The next entry found why the caps were wrong at all.
+bias still settling as well. The next entry found why the caps were wrong at all. With the
+caps resized there, GOOD no longer rises early on that ramp: in the signoff run named in the
+README it rises at 1.320 V at typ and code 15 (static rising trip 1.161 V) and at 1.164 V at code
+0 (static 0.907 V), because the reference is valid only about 4 us after the supply passes
+0.9 V; the release, timed from 1.15 V, stays inside its window.
 
 ## Divider compensation without rhigh's own capacitance
 The crossings run (below) showed the tap ratio 8 % low at the end of a 10 us ramp and settling
@@ -293,3 +298,41 @@ an O1 drain wire, and the channel tracks were reordered: O1 carries 2.52 fF and 
 0.63, 0.79 and 0.47 us at typ, slow and fast (extracted; schematic 0.45, 0.55 and 0.34 us). The
 kit's PMOS PCell draws a 0.15 um device with widened contact ends, 10.74 um long where 10.68 um
 was expected, so the script reads the device's extent from the generated cell.
+
+## Start-up slowed by the drawn reference
+With both cells drawn, the start-up row read 6.38 us at typ (extracted) against 4.47 us on the
+schematic. Extracting one cell at a time put it all on iw_vref, and adding the extracted wiring
+capacitances to the schematic group by group showed which: those between the OK detector's slow
+logic nets and the analog nets (BOK–OK 5.8 fF, VREF–OZB 3.6 fF, BOK–OZ 3.3 fF, NB–OZ 3.2 fF and
+others) gave 5.73 us, those of the cascode bias VC only 4.57 us. OZ, OZB and OK move with nA
+currents for several microseconds while NB, BOK and VREF are high-impedance nodes. The layout now
+keeps the detector's logic at the east end of its rows, with its NMOS and PMOS stacked so that
+its nets need only short tracks, and ends the analog tracks before the logic starts: every such
+coupling is below 0.21 fF, and the row reads 3.80, 4.42 and 3.68 us at typ, slow and fast
+(extracted; schematic 3.58, 4.11 and 3.48 us). A first redraw failed the kit's minimum metal
+area rules (M1.d, M2.d) at single-via pads; pads and short tracks were grown.
+
+## OK detector dragging NB at 1.32 V
+The crossings run missed the start-up row at ss, 0 C, 1.32 V (5.41 us) and at ff with slow
+passives, 70 C, 1.32 V (5.46 us), on the schematic. At 1.32 V the 10 us ramp still rises for
+3.2 us after 0.9 V, and the OK detector's PMOS stack, whose gates hung on NB, crept for about
+15 us as its pull-up entered triode, which pulled the bias about 3 % off its settled value. The
+stack's gates now hang on NO, a copy of NB made by one PB unit into a diode like the NB buffer's
+(one more bias unit, 18 nA). On the schematic the row then reads 4.75 and 4.17 us at those two
+crossings, and 3.58, 4.11 and 3.48 us at typ, slow and fast (typ read 4.45 us before).
+
+## Crossings of the ranges
+The first crossings run (six corners: ss hot, ff cold, ff hot at 1.08 V, ss cold at 1.32 V, and
+ss and ff with the opposite passives; schematic, netlists of the time) found the two faults
+mended above, the OK detector dragging NB and the divider compensation, and two bench faults.
+The ramp bench started its static search at 0.75 V, while code 0's rising trip at ff with slow
+passives is 0.756 V: GOOD was already high at the window's start, which the deck read as "no trip
+below 1.4 V" and reported a hold of 100 %. The search now starts at 0.70 V, and a GOOD already high
+at its start leaves that code unmeasured, so the row fails instead of reading a wrong figure.
+The trim pick approached its fine window at 20 mV/us, and at ff with slow passives the tap lag of
+the time moved the trip 40 mV, more than the 30 mV window, so no code was found and the deck ran
+on at the last candidate. The approach is now 5 mV/us with a 40 mV window, and a pick that finds
+no trip leaves no code, after which the benches print no figure. The results of the crossings run
+on the committed design, with the drawn core, are in the README; three cases still miss there
+and stand in `signoff/pending`: the start-up at ss, 0 C, 1.32 V (5.09 us), and the trim's reach
+with passives against transistors at both ends.
