@@ -142,7 +142,11 @@ and the divider's compensation left out rhigh's substrate capacitance (design no
 
 ### The whole of CI
 
-@CI@
+`.ci/run` on a clean clone of commit a4f0a17, with the shared folder beside it and an empty HOME,
+on 8 cores, took 559 s of wall time: pytest (63 tests passed), `make layout`, then
+`signoff run` on iw_comparator and iw_vref (both SIGNOFF PASS, each with its layout fault caught)
+and on por (SIGNOFF OPEN: every failure is on the pending list; the planted timer fault caught).
+Its figures are identical to the run above.
 
 Every miss and every part not built yet is in `signoff/pending`, which CI prints. Not done yet:
 the Python error and noise model (`make model`, row model_trip and its planted fault), the strobed
