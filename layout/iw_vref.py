@@ -155,27 +155,17 @@ def build(out, folder):
     # heights, top to bottom from the ch0 track
     tall = {r: max(extent(cells[k, w, l], ACTIV)[3] for _, k, w, l, row, *_ in DEVICES
                    if row == r) for r in ROWS}
-    y = {}
-    level = 0.0
-    y["ch0", "VREF"] = level
-    level -= CLEAR + tall["B"]
-    y["B"] = level
-    level -= TAP + TAP
-    y["ntap"] = level
-    level -= TAP + tall["C"]
-    y["C"] = level
-    for i, nets in enumerate(TRACKS["ch1"]):
-        for net in nets:
-            y["ch1", net] = y["C"] - CLEAR - i * PITCH
-    level = y["C"] - CLEAR - (len(TRACKS["ch1"]) - 1) * PITCH - CLEAR - tall["D"]
-    y["D"] = level
-    level -= TAP + TAP
-    y["ptap"] = level
-    level -= TAP + tall["E"]
-    y["E"] = level
-    for i, nets in enumerate(TRACKS["ch2"]):
-        for net in nets:
-            y["ch2", net] = y["E"] - CLEAR - i * PITCH
+    # each band: a row, its tap strip, the facing row, then that row's channel below it
+    y = {("ch0", "VREF"): 0.0}
+    edge = 0.0
+    for upper, strip, lower, channel in (("B", "ntap", "C", "ch1"), ("D", "ptap", "E", "ch2")):
+        y[upper] = edge - CLEAR - tall[upper]
+        y[strip] = y[upper] - TAP - TAP
+        y[lower] = y[strip] - TAP - tall[lower]
+        for i, nets in enumerate(TRACKS[channel]):
+            for net in nets:
+                y[channel, net] = y[lower] - CLEAR - i * PITCH
+        edge = y[lower] - CLEAR - (len(TRACKS[channel]) - 1) * PITCH
 
     # devices, left to right in each row
     pins = []

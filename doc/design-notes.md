@@ -336,3 +336,10 @@ no trip leaves no code, after which the benches print no figure. The results of 
 on the committed design, with the drawn core, are in the README; three cases still miss there
 and stand in `signoff/pending`: the start-up at ss, 0 C, 1.32 V (5.09 us), and the trim's reach
 with passives against transistors at both ends.
+
+## Two layout builds at once
+A crossings run that rebuilt the GDS while a cell's sign-off rebuilt it for its planted fault
+failed in the kit's PCell library: the library writes each preprocessed PCell module to a fixed
+name in the temp folder and deletes it after loading, so one KLayout run deleted the other's file.
+Each KLayout run of the layout scripts now gets the script's own temp folder (TMPDIR); three builds
+started together then wrote the same cells.
