@@ -3,17 +3,6 @@
 xdut vdd 0 t0 t1 t2 t3 rst_n iw_por
 cl rst_n 0 50f
 
-* trim pins through 1 kohm to 0 or vdd, set by the trim pick
-.param b0=0 b1=0 b2=0 b3=0
-eb0 tb0 0 vdd 0 {b0}
-eb1 tb1 0 vdd 0 {b1}
-eb2 tb2 0 vdd 0 {b2}
-eb3 tb3 0 vdd 0 {b3}
-rt0 t0 tb0 1k
-rt1 t1 tb1 1k
-rt2 t2 tb2 1k
-rt3 t3 tb3 1k
-
 * released at 1.32 V, down to 1.08 V, then 20 dips from 100 us
 vsup vs vd pwl(0 0 10u 1.32 70u 1.32 80u 1.08 121u 1.08)
 * 100 ns at half depth: 10 ns edges, 90 ns flat; off while the code is picked

@@ -5,17 +5,6 @@ vsup vs 0 pwl(0 0 10u {vdd})
 rs vs vdd 10
 cl rst_n 0 50f
 
-* trim pins through 1 kohm to 0 or vdd, set by the trim pick
-.param b0=0 b1=0 b2=0 b3=0
-eb0 tb0 0 vdd 0 {b0}
-eb1 tb1 0 vdd 0 {b1}
-eb2 tb2 0 vdd 0 {b2}
-eb3 tb3 0 vdd 0 {b3}
-rt0 t0 tb0 1k
-rt1 t1 tb1 1k
-rt2 t2 tb2 1k
-rt3 t3 tb3 1k
-
 * supply read back in control
 vlevel nlevel 0 {vdd}
 rlevel nlevel 0 1meg

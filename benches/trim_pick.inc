@@ -1,7 +1,17 @@
-* trim pick, included by the benches that run at the trimmed code. The deck drives the supply
-* from vsup through rs, sets the trim pins from the parameters b0..b3, and saves v(vdd) and
-* v(xdut.good). The pick runs at 27 C for the run's process corner, as the product is trimmed;
-* the deck's own runs after it are back at the run's temperature and supply.
+* trim pick, included by the benches that run at the trimmed code, with the trim pins it
+* sets. The deck drives the supply from vsup through rs into vdd and names the part xdut. The
+* pick runs at 27 C for the run's process corner, as the product is trimmed; the deck's own
+* runs after it are back at the run's temperature and supply.
+.param b0=0 b1=0 b2=0 b3=0
+eb0 tb0 0 vdd 0 {b0}
+eb1 tb1 0 vdd 0 {b1}
+eb2 tb2 0 vdd 0 {b2}
+eb3 tb3 0 vdd 0 {b3}
+rt0 t0 tb0 1k
+rt1 t1 tb1 1k
+rt2 t2 tb2 1k
+rt3 t3 tb3 1k
+
 .control
 save v(vdd) v(xdut.good)
 let trim_trips = vector(16)*0
