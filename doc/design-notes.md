@@ -192,7 +192,7 @@ met at 14.3 mV against 15 mV, which leaves little margin; a longer mismatch run 
 yet.
 
 ## Untrimmed spread led by the reference sink's mirror
-A 200-sample untrimmed run (seed 7) gave σ = 12.9 mV against the row's 15 mV, so the margin was
+The review's 200-sample untrimmed run (seed 7, schematic) gave σ = 12.9 mV against the row's 15 mV, so the margin was
 thin. The share of each block was found by switching the kit's mismatch off (`mm_ok=0`) on
 every device but those named, 48 samples each at typ, seed 7, on development copies of commit
 3fc0f47's netlists:
@@ -209,7 +209,8 @@ every device but those named, 48 samples each at typ, seed 7, on development cop
 The sink mirrored the loop's own diode, both W/L 1/10 near weak inversion (gm/ID 25). A
 threshold offset between them moves the sink current by about 2.5 % per mV, and the reference
 diode (gm/ID 13) turns that into about 4 mV of trip per mV. The diode's offset also moves the
-loop current, which the mirror error adds to. Three attempts, on development copies:
+loop current, which the mirror error adds to. Three attempts, on development copies
+(schematic):
 - xm1 and the sink each as two 2/10 units in series (four times the area, the same W/L):
   the start-up row at slow read 5.82 us against 5 us, because xm1 and the sink load the loop
   node NREF, whose gate area sets the loop's settling. Not kept.
@@ -223,15 +224,15 @@ The 200-sample run of that design (seed 7, schematic, on a copy of the working t
 commit) gave σ = 8.17 mV. Once the core was drawn, the brownout bench showed the price of the
 larger load: 12 um² of load gates on D1 set a mirror pole of about 0.9 us, and the assert at typ
 took 1.1 us (schematic) where it had taken 0.3 us, so the whole-circuit function bench missed its
-"asserted before 0.8 V" event at typ and slow. The load went back to 3 um² a side, as two parallel
+"asserted before 0.8 V" event at typ and slow (signoff run with the core extracted). The load went back to 3 um² a side, as two parallel
 0.15/10 halves for the common centroid; the pair keeps its 12 um². The assert at typ then read
 0.33 us (schematic, with the divider compensation of the time). On the committed design
 `make mismatch` (200 samples, seed 7, drawn core extracted; run named in the README) reads
 σ = 8.93 mV against the aim of 11 mV.
 
 ## Slow supply ramps
-The node's storage capacitor can take the supply up over 100 ms or more. In a probe of the first
-circuit, 100 ms and 1 s ramps of the whole circuit stopped with "timestep too small" at NREF when
+The node's storage capacitor can take the supply up over 100 ms or more. In the review's own probe
+deck on the first circuit (schematic), 100 ms and 1 s ramps of the whole circuit stopped with "timestep too small" at NREF when
 the transient's maximum step was 50 us, at the start-up kick and at the OK edge; with 2 us
 (100 ms) or 10 us (1 s) the same runs held reset and released. The slowramp bench therefore runs
 its 100 ms ramp with a 2 us maximum step, and a run of that length ends a few ns short of its
@@ -239,7 +240,8 @@ stop time, which the bench allows for.
 At 12 mV/ms the supply moves only 0.6 mV during the whole release delay, so the static rising
 trip taken on a 0.25 mV/us ramp (as the ramp bench does) lies a fraction of a millivolt above the
 point where GOOD rises on the slow ramp, tens of microseconds earlier. Timed from the static
-trip, a correct release read −1.8 us at typ and the hold window took in the release itself.
+trip, a correct release read −1.8 us at typ (`signoff sim` of the slowramp bench on the working
+tree, schematic) and the hold window took in the release itself.
 The bench now ends the hold window and starts the release delay where GOOD rises on the slow ramp,
 and a row of its own holds that supply within 5 mV of the static rising trip, so a GOOD that
 rose before the reference was valid still fails.
@@ -247,14 +249,15 @@ rose before the reference was valid still fails.
 ## Trim pick in every bench
 The brownout and function benches picked their code from a code-0 trip at the run's temperature,
 and the dips bench held code 8, whose trip at fast (888 mV) lay below the dips. A part is trimmed
-once at 27 C, so every bench that needs a code now includes one control fragment
-(`benches/trim_pick.inc`): at 27 C for the run's process corner it measures code 8 on a 5 mV/us
+once at 27 C, so every bench that needs a code now includes one fragment
+(`benches/trim_pick.inc`, the trim pins and the control block that sets them): at 27 C for the run's process corner it measures code 8 on a 5 mV/us
 fall, then the predicted code and its neighbour toward 0.95 V on 1 mV/us falls, and keeps the
 nearer; the deck's own runs follow at the run's temperature. ngspice sets 27 C with
 `option temp=27` after each `reset`, because a reset restores the deck's temperature. A measure
 lives in its run's plot and is lost with `destroy all`, so the fragment carries each trip over in
-a shell variable. The fragment finds code 7 at typ (trip 946 mV on its 1 mV/us fall), as the trim
-bench does.
+a shell variable. The fragment finds codes 7, 3 and 12 at typ, slow and fast, as the trim bench does (signoff run
+named in the README; there its trips on the 1 mV/us fall at 27 C are 942.9, 954.9 and
+948.2 mV, drawn core extracted).
 
 ## GOOD early on the 10 us ramp at code 15
 On the 10 us ramp at typ and code 15, GOOD rose at 1.134 V, 27 mV below the static rising trip
