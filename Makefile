@@ -1,11 +1,11 @@
 CORNER ?= typ
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := trim untrimmed ramp brownout iq dips startup function slowramp
+BENCHES := trim untrimmed ramp brownout iq dips startup function slowramp strobe iw_osc model
 CELLS := iw_vref iw_comparator
 CROSSINGS := ss_hot ff_cold ff_hot_low ss_cold_high ss_fastpass ff_slowpass
 
-.PHONY: all deps sizing divider sim test pytest signoff layout mismatch crossings model datasheet clean
+.PHONY: all deps sizing divider strobe logic flow sim test pytest signoff layout mismatch crossings model datasheet clean
 
 all: sizing
 
@@ -17,6 +17,16 @@ sizing: deps
 
 divider:
 	$(PYTHON) ip/gen_divider.py
+
+# ip/iw_strobe.sp from the stock flow's synthesis of rtl/iw_strobe.sv
+strobe:
+	$(PYTHON) flow/strobe_spice.py ip/iw_strobe.sp
+
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	sh flow/run.sh
 
 sim: deps
 	@for bench in $(BENCHES); do \
@@ -43,7 +53,7 @@ mismatch: layout
 crossings: layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
-	  ( for bench in startup trim brownout ramp iq; do \
+	  ( for bench in startup trim brownout ramp iq iw_osc; do \
 	      signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 \
 	        --out build/crossings/$${bench}_$$corner > build/crossings/$${bench}_$$corner.log 2>&1; \
 	    done ) & \
@@ -60,8 +70,13 @@ signoff: layout
 
 test: pytest signoff
 
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# model fit at three corners and the 2,000-sample yield estimate: build/model/yield.md
+model: deps layout
+	$(PYTHON) -m model fit-and-yield --config model/benches.toml --jobs 2
+
+# the sign-off and the model run first, so that every figure comes from this tree
+datasheet: signoff model
+	$(PYTHON) doc/gen_datasheet.py
 
 clean:
 	rm -rf build

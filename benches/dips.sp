@@ -1,6 +1,6 @@
 * dips: 150 mV, 100 ns supply dips at 1 MHz on 1.08 V
 .include ../ip/iw_por.sp
-xdut vdd 0 t0 t1 t2 t3 rst_n iw_por
+xdut vdd 0 t0 t1 t2 t3 0 rst_n iw_por
 cl rst_n 0 50f
 
 * released at 1.32 V, down to 1.08 V, then 20 dips from 100 us

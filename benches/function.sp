@@ -1,6 +1,6 @@
 * function: power-up, brown-out, recovery, dip and power-down, at the trimmed code
 .include ../ip/iw_por.sp
-xdut vdd 0 t0 t1 t2 t3 rst_n iw_por
+xdut vdd 0 t0 t1 t2 t3 0 rst_n iw_por
 vsup vs 0 pwl(0 0 10u {vdd})
 rs vs vdd 10
 cl rst_n 0 50f

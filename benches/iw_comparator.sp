@@ -1,7 +1,12 @@
-* iw_comparator: delay from the inputs' crossing to GOOD falling, biased by iw_ibias
+* iw_comparator: delay from the inputs' crossing to GOOD falling, and from EN falling to GOOD
+* falling, biased by iw_ibias
 .include ../ip/iw_ibias.sp
 xbias vdd 0 nb pb bok iw_ibias
-xdut vdd 0 inp inm nb pb vdd good iw_comparator
+xdut vdd 0 inp inm nb pb en good iw_comparator
+
+* en as from a kit nand: 0.1 ns edge, 1 kohm
+ven sen 0 pwl(0 0 10u {vdd})
+ren sen en 1k
 vsup vs 0 pwl(0 0 10u {vdd})
 rs vs vdd 10
 
@@ -22,7 +27,7 @@ vlevel nlevel 0 {vdd}
 rlevel nlevel 0 1meg
 
 .control
-save v(vdd) v(inp) v(inm) v(good)
+save v(vdd) v(inp) v(inm) v(good) v(en)
 let level = @vlevel[dc]
 let half = level/2
 tran 10n 46u 0 20n
@@ -34,6 +39,22 @@ if tlast ge 46u - 1n and before gt half and after lt half
   meas tran tfall when v(good)=$&half fall=1 from=39u
   let delay = (tfall - tcross)*1e6
   echo "t_fall_us = $&delay"
+end
+destroy all
+
+* good high, then en falls: the register that samples good on that edge needs good to hold
+let below = level - 0.455
+alter @vm[pwl] = [ 0 0 10u $&below ]
+alter @ven[pwl] = [ 0 0 10u $&level 30u $&level 30.0001u 0 ]
+tran 1n 31u 0 1n
+let tlast = time[length(time)-1]
+let high = level*0.9
+meas tran before find v(good) at=29.9u
+if tlast ge 31u - 1n and before gt high
+  meas tran toff when v(en)=$&half fall=1 from=29.9u
+  meas tran tgood when v(good)=$&high fall=1 from=29.9u
+  let off = (tgood - toff)*1e9
+  echo "t_off_ns = $&off"
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 * ramp: reset hold and release on a supply ramp, trim codes 0 and 15
 .include ../ip/iw_por.sp
 .param high=0
-xdut vdd 0 t0 t1 t2 t3 rst_n iw_por
+xdut vdd 0 t0 t1 t2 t3 0 rst_n iw_por
 vsup vs 0 pwl(0 0 {tramp} 1.32)
 rs vs vdd 10
 cl rst_n 0 50f

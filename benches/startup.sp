@@ -1,6 +1,6 @@
 * startup: bias and reference settling from all nodes at 0 V
 .include ../ip/iw_por.sp
-xdut vdd 0 t0 t1 t2 t3 rst_n iw_por
+xdut vdd 0 t0 t1 t2 t3 0 rst_n iw_por
 rt0 t0 0 1k
 rt1 t1 0 1k
 rt2 t2 0 1k

@@ -119,7 +119,7 @@ def deck(code, points, temp, root, header, netlist):
 .temp {temp}
 .include {netlist}
 .include {root}/ip/iw_por.sp
-xdut vdd 0 t0 t1 t2 t3 rst_n iw_por
+xdut vdd 0 t0 t1 t2 t3 0 rst_n iw_por
 vsup vs 0 pwl({pwl})
 rs vs vdd 10
 cl rst_n 0 50f

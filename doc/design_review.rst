@@ -74,8 +74,10 @@ another run.
    * - R9
      - The strobed mode would switch off the only comparator.
      - high
-     - EN = 0 means GOOD held by iw_strobe's register; OK stays on in every mode.
-     - not built yet (iw_strobe, listed in ``signoff/pending``)
+     - EN = 0 means GOOD held by iw_strobe's register; OK stays on in every mode. The
+       locked rows are the always-on mode's (MODE = 0); the strobed mode has its own rows.
+     - row logic_bench; rows function_typ and function (MODE = 0) and the strobe bench's rows
+       (MODE = 1), every corner
    * - R10
      - The hysteresis aim was its ceiling (rising trip ≤ 1.06 V at 1.08 V).
      - medium
@@ -91,38 +93,54 @@ another run.
      - In strobed mode a sag latches GOOD = 0, RST_N falls, the node stops its clock, and the
        latch is never refreshed; power-up with MODE set has the same gap.
      - high
-     - While RST_N is low, EN is forced to 1 and GOOD reaches the timer without a clock;
-       strobing starts only after release.
-     - not built yet (``strobe_lockup`` in ``signoff/pending``)
+     - While RST_N is low iw_strobe passes GOOD to the timer with no clock and holds EN at 1;
+       strobing starts only after release, timed by iw_osc.
+     - row strobe_release (power-up in MODE = 1, every corner); the logic bench's case
+       ``S1_powerup_recovery`` (row logic_bench)
    * - S2
      - Between strobes the comparator and the GOOD-switched segment lose the hysteresis
        state, so a wake-up at 1.00 V reads bad and resets the node.
      - high
-     - HELD feeds back to select the hysteresis edge.
-     - not built yet (``strobe_hysteresis_state`` in ``signoff/pending``)
+     - HELD, not GOOD, drives the divider's HYS through every window, so the comparator wakes
+       against the edge that the held state selects.
+     - rows strobe_hold_first (sag to 1.00 V before the first window, register at its set
+       value) and strobe_hold_later (after windows at the supply); the logic bench's case
+       ``S2_between_trips``
    * - T1
      - With no clock in strobed mode only OK resets the node (0.56 to 0.69 V); a supply
        parked at 0.80 V is never reset.
      - high
-     - No clock pin: the strobe is timed by iw_osc from the bias.
-     - not built yet (iw_strobe, iw_osc)
+     - No clock pin: iw_osc, from the bias, times the strobe whenever MODE = 1 and the node is
+       released.
+     - rows strobe_sag_latency (1 mV/us sag, at most a period plus a window) and strobe_parked
+       (supply parked at 0.80 V), every corner; the logic bench's T1 cases
    * - T2
      - HELD's reset value 0 makes RST_N ring after release.
      - high
-     - RST_N = 0 sets HELD's register to 1.
-     - not built yet (iw_strobe)
+     - RST_N = 0 sets HELD's register to 1, and HELD = register ∧ (GOOD ∨ strobing) has no
+       hazard as strobing begins. With this structure a register reset to 0 holds reset for
+       good rather than ringing.
+     - row strobe_release_edges (one rising edge to 100 us after release, every corner); the
+       logic bench's case ``T2_one_edge``; planted fault ``strobe_held_reset_zero`` (caught by
+       logic_bench)
    * - T3
      - Pass-through before the divider and comparator settle reads bad (or good below the
        trip for a string cut at its VDD end).
      - high
-     - MODE read only in reset, string cut at its VSS end, window ≥ 65 us at slow.
-     - not built yet (iw_strobe, iw_osc)
+     - MODE is latched only while RST_N = 0, the string is cut at its VSS end (EN switch in
+       iw_divider), the comparator's output is pulled to "bad" while EN = 0, and the window
+       is at least 8 string time constants and ends with the sample.
+     - row strobe_return (sag to 0.5 V in an off phase, return to 0.93 V); rows osc_window and
+       osc_window_slow; the logic bench's case ``T3_unknown_and_mode``, whose analog model
+       drives GOOD unknown while a window settles
    * - T4
      - The logic's leakage was left out of the current budget (about 195 nA at ff, 70 C for
        a counter).
      - medium
-     - ≤ 4 registers, period from iw_osc, leakage a line of the current table in both modes.
-     - not built yet (iw_strobe)
+     - Two registers (a latch and a flip-flop) and seven gates, drive-2 cells left out of
+       synthesis; period and window from iw_osc.
+     - rows iq and iq_fast (MODE = 0, logic included), strobe_iq (MODE = 1, over a whole
+       period, every corner); the strobe bench prints the logic's leakage in both modes
    * - V1
      - The untrimmed σ was 12.9 mV on 200 samples against 15 mV.
      - medium

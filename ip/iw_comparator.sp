@@ -31,6 +31,11 @@ xm5 O2 O1 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
 xm6a S6 NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
 xme2 O2 EN S6 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
+* off state: with EN low a weak pull-up holds o2 high, so GOOD reads bad and never floats. it is
+* long on purpose: GOOD then falls tens of ns after EN, and the register that samples GOOD at the
+* edge that drops EN keeps its hold time
+xmeu O2 EN VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
+
 * power-up default: o2 follows the supply, so GOOD starts low
 xcu VDD O2 cap_cmim w=3u l=3u
 

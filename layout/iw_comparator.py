@@ -12,7 +12,7 @@ SIZE = {
     "xm1": ("nmos", 0.6, 10), "xm2": ("nmos", 0.6, 10), "xdn": ("nmos", 0.6, 10),
     "xm3": ("pmos", 0.15, 10), "xm4": ("pmos", 0.15, 10), "xdp": ("pmos", 0.15, 10),
     "xmt1": ("nmos", 1.5, 10), "xme": ("nmos", 1, 0.13), "xm6a": ("nmos", 1, 10),
-    "xm5": ("pmos", 0.3, 1), "xm7": ("nmos", 0.3, 0.13), "xm8": ("pmos", 0.3, 0.13),
+    "xm5": ("pmos", 0.3, 1), "xmeu": ("pmos", 0.15, 10), "xm7": ("nmos", 0.3, 0.13), "xm8": ("pmos", 0.3, 0.13),
     "xcu": ("cmim", 3, 3),
 }
 
@@ -56,6 +56,7 @@ DEV = [
     ("xm3b", 4, "p", "D1", "D1", "VDD", "b"),
     ("xdp2", 5, "p", "VDD", "VDD", "VDD", "t"),
     ("xm5", 6, "p", "O2", "O1", "VDD", "b"),
+    ("xmeu", 7, "p", "O2", "EN", "VDD", "b"),
     ("xm8", 8, "p", "GOOD", "O2", "VDD", "b"),
 ]
 PORTS = {"INP": "l", "INM": "l", "NB": "l", "PB": "l", "EN": "l", "GOOD": "r"}

@@ -1,0 +1,48 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+spec = importlib.util.spec_from_file_location("gen_datasheet", ROOT / "doc" / "gen_datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+
+def test_values_known():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    assert values["trip_fall"]["slow"] == (958.9, "mV", "extracted")
+    assert values["release"]["slow tramp=10u"][2] == "schematic"
+
+
+def test_values_garbled_and_missing():
+    with pytest.raises(datasheet.DatasheetError, match="garbled"):
+        datasheet.read_values(CASES / "datasheet_values_garbled.csv")
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_values(CASES / "no_such_values.csv")
+
+
+def test_figures_from_log():
+    found = datasheet.read_figures(CASES / "datasheet_run.log")
+    assert found["t_release_us"] == pytest.approx(19.1093)
+    assert found["period_us"] == pytest.approx(1012.5)
+    assert "strobe" not in found
+
+
+def test_spec_line_least_and_greatest_in_both_orders():
+    row = {"name": "release", "min": 5, "max": 50, "unit": "us"}
+    forward = {"release": {"typ tramp=10u": (20.4, "us", "extracted"), "slow tramp=10u": (35.5, "us", "extracted"),
+                           "fast tramp=10u": (9.3, "us", "extracted")}}
+    backward = {"release": dict(reversed(list(forward["release"].items())))}
+    for values in (forward, backward):
+        line = datasheet.spec_lines([row], values, [])[2]
+        assert line == "| release, tramp=10u | 5 to 50 | us | 9.3 | 20.4 | 35.5 | extracted | met |"
+
+
+def test_spec_line_missed_and_pending():
+    row = {"name": "trip_fall", "min": 920, "max": 980, "unit": "mV"}
+    values = {"trip_fall": {"typ": (942.9, "mV", "extracted"), "fast": (897.2, "mV", "extracted")}}
+    assert datasheet.spec_lines([row], values, [])[2].endswith("| missed |")
+    assert datasheet.spec_lines([row], values, ["por:spec:trip_fall"])[2].endswith("| missed, pending |")
+    assert datasheet.spec_lines([row], {}, ["por:spec:trip_fall"])[2].endswith("| pending |")

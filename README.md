@@ -164,20 +164,36 @@ and the project writes no second check of what its sign-off checks; the item sta
 |---|---|---|
 | VDD, VSS | supply | 1.2 V core domain, 0 to 1.32 V, 0 to 70 C |
 | T3..T0 | input, static | trim code, binary; the falling trip rises about 16 mV a code |
+| MODE | input, static | 0 = always-on, 1 = strobed brown-out detection; read only while RST_N = 0 |
 | RST_N | output | low = reset; drives 50 fF, low below 10 % of the supply from a 0.4 V supply on |
 
 | cell | ports (in order) | job | design current at 1.2 V, typ |
 |---|---|---|---|
 | iw_ibias | VDD VSS NB PB BOK | beta multiplier (8:1 with a cascode on the ratio-8 side, 3.25 MΩ rhigh), NB and PB buffered outside the loop, start-up kick, bias-ok flag | 18 nA a unit: 36 nA core, 36 nA buffers, 5 nA cascode bias, 10 nA flag |
 | iw_vref | VDD VSS NB PB BOK VREF OK | PMOS-diode drop below VDD, cascoded sink from NB, OK detector on its own NB copy, VREF clamp; drawn | 45 nA |
-| iw_divider | VDD VSS T0 T1 T2 T3 GOOD VTAP | 20 MΩ rhigh string, 16 geometric taps, transmission-gate tree, GOOD-switched segment, compensation caps sized with rhigh's substrate capacitance | 60 nA |
-| iw_comparator | VDD VSS INP INM NB PB EN GOOD | NMOS pair in moderate inversion, two stages, GOOD = 1 while INP > INM; drawn | 27 nA, 45 nA while GOOD = 0 |
-| iw_timer | VDD VSS NB PB GOOD OK RST_N | 18 nA into 0.52 pF, Schmitt trigger, delayed DONE, RST_N = GOOD ∧ DONE ∧ OK | 18 nA while timing, leakage after |
-| iw_por | VDD VSS T0 T1 T2 T3 RST_N | the top, wiring and estimated wire loads between the cells | 240 nA (239.6 nA measured, row iq) |
+| iw_divider | VDD VSS T0 T1 T2 T3 HYS EN VTAP | 20 MΩ rhigh string, 16 geometric taps, transmission-gate tree, HYS-switched segment, EN switch at the string's VSS end, compensation caps sized with rhigh's substrate capacitance | 60 nA while EN = 1 |
+| iw_comparator | VDD VSS INP INM NB PB EN GOOD | NMOS pair in moderate inversion, two stages, GOOD = 1 while INP > INM; EN = 0 cuts both stages and a weak pull-up holds GOOD at 0; drawn | 27 nA, 45 nA while GOOD = 0 |
+| iw_timer | VDD VSS NB PB GOOD OK RST_N | 18 nA into 0.52 pF, Schmitt trigger, delayed DONE, RST_N = GOOD ∧ DONE ∧ OK (GOOD is HELD at the top) | 18 nA while timing, leakage after |
+| iw_osc | VDD VSS NB PB RUN CK | strobe oscillator: one charge current steered into an off-phase ramp (2.02 pF) and a window ramp (0.16 pF), starved detectors, NAND latch; CK = 1 is the window | 3.2 nA running, 53 pA stopped |
+| iw_strobe | VDD VSS CK MODE RST_N GOOD EN HELD RUN | `rtl/iw_strobe.sv`, synthesised by the kit's stock flow to a latch, a flip-flop and seven gates; `ip/iw_strobe.sp` is its netlist over the kit's standard cells | 1.0 nA leakage at typ (MODE = 0) |
+| iw_por | VDD VSS T0 T1 T2 T3 MODE RST_N | the top, wiring and estimated wire loads between the cells | see the current table |
 
 BOK is a port added to the architecture's iw_ibias and iw_vref, because the reset must not
 depend on a ratio of two mirrors that holds at any current (design notes, "GOOD before the
 bias on a 10 us ramp"). PB reaches iw_comparator's port list but no device in it.
+
+iw_strobe's logic, with strobing = MODE latched in reset ∧ RST_N:
+
+| MODE | RST_N | EN (divider and comparator) | HELD (timer's GOOD, divider's HYS) | RUN (iw_osc) |
+|---|---|---|---|---|
+| 0 | any | 1 | GOOD | 0 |
+| 1 | 0 | 1 | GOOD | 0 |
+| 1 | 1 | CK (1 in each window) | register: set to 1 while not strobing, loaded with GOOD as CK falls | 1 |
+
+HELD is written as register ∧ (GOOD ∨ strobing), one a21oi gate after synthesis, so it cannot
+glitch when strobing begins with GOOD = 1. GOOD falls about 20 ns after EN, through the
+comparator's weak pull-up, so the register that samples GOOD on the edge that drops EN keeps
+its hold time; the flow's SDC carries this as GOOD's minimum input delay.
 
 ## Use
 
@@ -189,32 +205,44 @@ Two commands do all the set-up on a fresh machine with the tools below:
 `make sizing` prints the fits and the gm/ID, gm/gds and fT tables from ngspice sweeps of
 sg13_lv_nmos and sg13_lv_pmos, then one table a block of each device's ID, IF, gm/ID, W and L,
 and checks every device in `ip/` against it. `make divider` rewrites `ip/iw_divider.sp` from
-`ip/gen_divider.py`. `make layout` writes `build/gds/iw_vref.gds` and
-`build/gds/iw_comparator.gds` from the gdstk scripts in `layout/`, which take each device from
-the kit's KLayout PCells. `make mismatch` runs the untrimmed row on 200 samples (seed 7), and
-`make crossings` runs the shortest benches at the crossings of the ranges
-(`benches/crossings.toml`); both are too long for CI, and their results are recorded above.
-`make model` and `make datasheet` are not built yet.
+`ip/gen_divider.py`, and `make strobe` rewrites `ip/iw_strobe.sp` from the stock flow's synthesis
+of `rtl/iw_strobe.sv` (`flow/strobe_spice.py`); a test fails when either file is stale.
+`make logic` runs the Icarus bench and reset test, and `make flow` the stock OpenROAD flow on
+iw_strobe (both are also command benches of `signoff/por.toml`). `make layout` writes
+`build/gds/iw_vref.gds` and `build/gds/iw_comparator.gds` from the gdstk scripts in `layout/`,
+which take each device from the kit's KLayout PCells. `make mismatch` runs the untrimmed row on
+200 samples (seed 7), `make crossings` runs the shortest benches at the crossings of the ranges
+(`benches/crossings.toml`), `make model` fits the model at the three corners and runs its
+2,000-sample yield estimate (`build/model/yield.md`), and `make datasheet` runs the sign-off
+and the model and collects every figure into `doc/datasheet.md` and its curves
+(`doc/gen_datasheet.py`). These are too long for CI; their results are recorded here.
 
 The project needs ngspice (45) with the kit's OSDI models, the IHP SG13G2 kit under
-`$PDK_ROOT`, KLayout with the kit's PCell library, Magic and Netgen (for signoff's extraction
-and LVS), Python 3.11 with numpy, pytest and gdstk (installed by `make`), and `signoff`, the
-project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that everything that failed is on the pending list.
+`$PDK_ROOT` with its standard cells, KLayout with the kit's PCell library, Magic and Netgen (for
+signoff's extraction and LVS), Icarus Verilog, Yosys and OpenROAD with the stock
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 with numpy, pytest, gdstk and matplotlib
+(installed by `make`), and `signoff`, the project's sign-off tool. Only a run whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Every simulation runs with reltol 3e-5, abstol 1e-14 A, chgtol 1e-16 and gear integration
 (`[spice]` in `signoff/por.toml`): the default tolerances are coarse for branches of a few nA
 and stopped runs with "timestep too small" on NB. rshunt = 1e13 Ω adds 0.1 pA per volt at
-every node for the same reason.
+every node for the same reason. The decks that run iw_osc (iw_osc, strobe) add trtol = 1: its
+detectors kick the bias rails at each phase change, and with the default truncation tolerance
+ngspice stopped there. The strobe bench's supply has 100 pF of decoupling behind its 10 Ω,
+because the string's compensation caps recharge at each window's start.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `ip/` | one hand-written subcircuit a block; `iw_divider.sp` is written by `gen_divider.py` |
+| `ip/` | one subcircuit a block; `iw_divider.sp` is written by `gen_divider.py`, `iw_strobe.sp` by `flow/strobe_spice.py`, the others are hand-written |
+| `rtl/` | `iw_strobe.sv`, the strobed mode's logic |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and script for iw_strobe, and the SPICE writer |
+| `model/` | the trip model (`trip.py`), its measurements, the yield estimate, and `benches.toml` for `make model` |
 | `layout/` | one gdstk script a drawn cell, and `render.py` for the pictures in `doc/` |
-| `benches/` | ngspice decks, the trim pick that they include (`trim_pick.inc`), the trim search (`trim.py`, a command bench), and the crossings configuration |
+| `benches/` | ngspice decks, the trim pick that they include (`trim_pick.inc`), the command benches (`trim.py`, `model.py`, `logic.py`), and the crossings configuration |
 | `sizing/` | the EKV sizing tool and `devices.toml`, the choice of ID, IF and L for every device |
 | `signoff/` | `por.toml`, the locked limits `por.limits.toml`, `iw_vref.toml`, `iw_comparator.toml`, and `pending` |
-| `tests/` | pytest tests; `cases/` holds the inputs they write; `faults/` the planted faults |
-| `doc/` | the design notes, the design review record, and the layout pictures |
+| `tests/` | pytest tests and the Icarus benches (`logic/`); `cases/` holds the inputs they write; `faults/` the planted faults |
+| `doc/` | the datasheet and its generator, the design notes, the design review record, and the pictures |

@@ -346,3 +346,121 @@ failed in the kit's PCell library: the library writes each preprocessed PCell mo
 name in the temp folder and deletes it after loading, so one KLayout run deleted the other's file.
 Each KLayout run of the layout scripts now gets the script's own temp folder (TMPDIR); three builds
 started together then wrote the same cells.
+
+## Strobe oscillator (iw_osc): first cut
+Runs: `signoff sim build/osc/osc.toml iw_osc --corner typ|slow|fast --schematic -j 1` (a private
+copy of `signoff/por.toml` with iw_osc and its bench), schematic of iw_ibias and iw_osc.
+- The first netlist stopped with "timestep too small" (reported at xbias.nref) at slow and fast, each
+  time as a detector's boost stage regenerated. reltol=1e-4, trap, gmin=1e-15, a 10 pF supply decap
+  and 2 fF wire loads on the detector nodes did not help (the loads moved the stop to a later trip);
+  `.options trtol=1` in the deck did, at all three corners, at about 20 s a run.
+- Idle current at typ was 153 pA: gate tunnelling of the twenty unit-sized PMOS (w=1 l=10) of the
+  two charge stacks, about 2 pA a side each, from VDD into PB. Half-width units with a quarter of
+  the gate area give 62 pA. Narrower units track the bias unit badly: over slow/fast a 0.15/10
+  PMOS stack of four moved 7.3:1 and a 0.3/10 NMOS 6.7:1, against 2.9:1 for the unit and 3.2:1 for
+  0.5/10 units, so the timing currents use 0.5/10 units.
+- Idle current at fast (ff, 1.32 V, 70 C) was 4.9 nA: one off 0.15/0.13 device leaks about 0.3 nA
+  (NMOS) or 0.4 nA (PMOS), and the latch's NAND had two off pull-ups in parallel. Longer channels
+  leak more here (0.15/0.5 NMOS 3.3 nA, reverse short-channel effect), so every device that is off
+  while idle is now a stack of two: 1.8 nA.
+- The bench first printed no stop time: ngspice kept the two `when` measures of a sub-ns delay
+  (CK falls 0.2-0.7 ns after RUN) equal to the printed digits, so their difference was 0. One
+  trig/targ measure keeps it. Vectors of the first transient are not seen after the second
+  `tran`; the deck carries them as `set` variables.
+
+## Strobe logic (iw_strobe): first cut
+Runs: `python3 benches/logic.py`; `sh flow/run.sh`; `signoff sim build/logic/logic.toml
+logic|flow --corner typ` and a private deck `strobe` at typ and fast (a copy of `signoff/por.toml`
+with iw_strobe, the kit's standard-cell SPICE and the two command benches).
+- The stock flow's global route step redefines the clock from its period alone (write_ref_sdc.tcl),
+  so the window's waveform was lost and the sample edge moved to half the period. The flow now
+  sources the SDC again after global route (POST_GLOBAL_ROUTE_TCL); 6_final.sdc keeps the waveform.
+- `make -j 2` on the stock Makefile stopped at once (no rule for 2_1_floorplan.sdc); the script runs
+  make serially with NUM_CORES=2. A 26 um core stopped the stock grid (PDN-0185, TopMetal1 straps
+  need about 40 um): the core is 86 um.
+- Area synthesis still picked nand2_2, and2_2 and inv_2; with the drive-2 cells left out the logic
+  leaks 45.5 nA instead of 58.0 nA in the strobed off phase at fast (ff, 1.32 V, 70 C), schematic.
+- The behavioural comparator first drove an unknown GOOD into an unknown hysteresis edge in
+  pass-through and stayed unknown between the trips; the model now resolves a settled comparator
+  from "bad", as the string cut at its VSS end does, and holds its decision where the edge is unknown.
+- In ngspice's control language `let x = (a < b)` reads `< b` as a file to redirect from: use `lt`/`gt`.
+
+## The model against the transistors
+The model (`model/`) writes the falling trip as (drop(T, V) − offset(T)) / (1 − r(code)) and the
+rising trip with the ratio of the string with its hysteresis segment in and the comparator's rising
+edge; V is the trip itself, so each trip is a fixed point. The bench `benches/model.py` fits it at
+its corner from block runs (drop at 0, 27 and 70 C and at 0.90, 0.95 and 1.00 V; the 16 taps from
+one operating point with HYS = 1 and 0; the comparator's edges on a 0.25 mV/us sweep), picks the
+code at 27 C and compares its trip with the whole circuit's on a 0.25 mV/us segment, MODE = 0.
+With `signoff sim` of that bench (private configuration, drawn core extracted) the model reads
+943.8, 961.2 and 959.8 mV at typ, slow and fast (codes 7, 3 and 12) against 945.1, 962.1 and
+961.1 mV from the transistors: −1.3, −1.0 and −1.4 mV.
+- The comparator's edges first read +0.000 mV at all three temperatures: the falling edge's window
+  started at time 0, and the supply's own rise from 0 V read as GOOD falling through half the
+  supply. The window now starts where the input sweep starts.
+- `.noise` stopped with "no AC value" until its input sources carried `ac 1`.
+- The block part first ran as the model bench with an `--at` parameter; that left row
+  model_trip unmeasured, so `signoff sim` ended with exit 1 on a good run. It is its own bench
+  (`model_blocks`, `--blocks`) with no row.
+- The noise is an estimate from `.noise` at the trip: reference and tap at the comparator's input,
+  the comparator held at its falling edge (gain 73–90 at its first stage, 62–149 kHz), both
+  integrated from 1 Hz to that bandwidth. The reference and tap give about 1 uV/√Hz flat to
+  100 kHz and 260–390 uV rms, the comparator 125–155 uV rms; 1/f noise below 100 Hz adds under
+  1 %. On the supply that is 0.6–1.0 mV rms.
+- iw_vref is simulated extracted in every row of `signoff/por.toml`, so a slip in the sizes of
+  `ip/iw_vref.sp` reaches no row there (only that cell's LVS). The model's planted fault is in
+  the divider: a hysteresis-segment piece ending on SB halves the segment, and the trim bench's
+  hysteresis at typ reads 41.6 mV against 77.1 mV (model: 39.3 against 75.1 mV; `signoff sim`
+  of the trim and model_blocks benches on a patched copy, private configuration).
+
+## Strobe oscillator: kicks on the bias rails
+Same runs as above, and the six crossings of `benches/crossings.toml` through a private copy with
+iw_osc added (`build/osc/cross.toml`); schematic.
+- With a charge stack for each ramp, switched on and off, PB moved 2.3 mV at each phase change
+  and NB 1-2 mV at each trip, at typ in the bench (iw_ibias alone on the rails): about 6 % of a
+  PB or NB mirror's current for a few us. One stack now charges both ramps, steered between them,
+  and never stops while RUN = 1; the period over the window is then the ramps' capacitance ratio
+  plus one (13.4-13.7 over nine corners). PB still drops 8-15 mV when RUN rises, once a release.
+- The detectors' starving and boost sinks collapse at each ramp reset; their channel charge kicked
+  NB, and with the kicks some transients stopped with "timestep too small" in the bias loop even
+  with trtol=1 (ff 0 C 1.32 V, ss 0 C 1.08 V fast passives; another option set failed at ss 0 C
+  1.32 V). With NB copied by an ideal follower all nine corners ran. The sinks now hang on NB
+  through 1.36 Mohm of rhigh: NB moves -1.5/+0.5 mV at typ, -2.6/+0.9 mV at fast, and all nine
+  corners run with trtol=1. Without trtol=1, four of nine still stop: whole-circuit decks that
+  include iw_osc need it too.
+- Two repairs were tried and dropped: a keeper that carried one shared starving sink while both
+  ramps were low took the sink's kick away, but the boost sinks kicked NB by 2.3 mV and the current
+  rose 0.4 nA; regeneration from the latch's own outputs instead of a boost stage removed the boost
+  sinks, but the detector's slow edge then crossed the latch NAND and the current rose to 8.8 nA at
+  typ.
+
+## The strobed mode on the whole circuit
+Runs: `signoff sim` of the strobe bench (`benches/strobe.sp`) at typ, slow and fast through a
+private copy of `signoff/por.toml` with the bench added, `--schematic`; plain ngspice runs of its
+generated deck for the waveforms; `signoff sim signoff/iw_comparator.toml comparator --corner fast`
+(extracted) for the comparator's off delay.
+- The comparator's EN first only opened its tail and second-stage sink, so with EN low its
+  second stage floated and GOOD drifted with leakage, into the logic's input. A pull-up on O2 now
+  holds GOOD at 0 while EN is low. It is a 0.15/10 PMOS on purpose: GOOD falls 19 ns after EN
+  at fast on the schematic (25 ns extracted), while iw_strobe samples GOOD on the very edge that
+  drops EN. The row off_delay (at least 15 ns) guards it, and the flow's SDC carries 15 ns as
+  GOOD's minimum input delay.
+- Every run stopped with "timestep too small" at the bias loop (NREF) as the first window
+  opened: EN pulls the string's VSS end down and the compensation caps (2.5 pF at the bottom)
+  recharge from the supply within ns, through the bench's 10 Ω with nothing behind it. A slower
+  EN edge only moved the stop to the window's end; the bench's supply now has 100 pF of
+  decoupling, as the node's supply has. The oscillator's kicks needed `trtol=1` as well (its own
+  notes above).
+- The second transient stopped early: a `stop when` of the first was still set. `delete all`
+  follows each run that sets one.
+- Measures with `from=$&tb0` failed ("cannot evaluate vexprint"): tb0 to tb3 are the trim
+  pick's nodes, which shadow control vectors of the same name. The bench's times are named u...
+- The first schedule placed each supply step from the first off phase alone, but the period
+  follows the supply (827 us at 1.00 V, 982 us at 1.2 V, typ), so at typ and fast a window fell
+  on a step. A window over a step is harmless (every supply there lies above the falling trip);
+  the bench now requires a window to end (the sample) inside each segment at 1.00 V and two
+  windows at the corner's supply, or prints no figure.
+- Two figures first read wrong: the lowest RST_N after release read 50 % (the window started at
+  the release's own crossing) and the parked supply's highest RST_N read 101 % (the window
+  started at 0.80 V, before the strobed latency had passed). They start 10 us after the release
+  and 1 us after RST_N falls.
