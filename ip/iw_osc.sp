@@ -26,13 +26,18 @@ xmwra RW EW WR1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xmwrb WR1 EW VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcw RW VSS cap_cmim w=10.2u l=10.2u
 
-* the sinks hang on NB through 1.4 Mohm: their channel charge kicked NB by 2 mV at each trip,
-* and those kicks stopped the bias loop's transient with "timestep too small" at some corners
-xrna NB RN1 VSS rhigh w=0.5u l=100u b=0
-xrnb RN1 RN2 VSS rhigh w=0.5u l=100u b=0
-xrnc RN2 RN3 VSS rhigh w=0.5u l=100u b=0
-xrnd RN3 RN4 VSS rhigh w=0.5u l=100u b=0
-xrne RN4 NBL VSS rhigh w=0.5u l=100u b=0
+* the sinks' bias of its own, from PB while RUN = 1: a four-high 0.15/10 stack into a diode of
+* the sinks' geometry, 0.04 of a unit. hung on NB the sinks' gates slowed the bias's start-up at
+* slow by 0.6 us, and their channel charge kicked NB at each trip
+xmbpa BP1 PB VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xmbpb BP2 PB BP1 VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xmbpc BP3 PB BP2 VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xmbpd BPR PB BP3 VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xmbr BPR RUN NBL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xmbna NBL NBL BN1 VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xmbnb BN1 NBL BN2 VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xmbnc BN2 NBL BN3 VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xmbnd BN3 NBL VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
 
 * off-phase detector: trips where the pmos can no longer carry the starved sink, 0.14-0.34 V
 * below VDD, so the swing grows with supply and temperature as the bias current does and the

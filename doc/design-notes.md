@@ -464,3 +464,18 @@ generated deck for the waveforms; `signoff sim signoff/iw_comparator.toml compar
   the release's own crossing) and the parked supply's highest RST_N read 101 % (the window
   started at 0.80 V, before the strobed latency had passed). They start 10 us after the release
   and 1 us after RST_N falls.
+
+## Strobe oscillator: its sinks off NB
+Runs: `make datasheet` on a clean clone of 61c586b (the sign-off part), then `signoff sim
+signoff/por.toml startup --corner slow --at tramp=10u` on copies of the tree with one change each;
+schematic of iw_ibias and iw_osc.
+- With iw_osc in the top, the start-up row missed at slow: 5.03 us against 5 us (4.42 us before).
+  The bias current's tail after the kick (about 1.25 us) sets the figure, and the sinks' gates
+  and rhigh behind NB's 1.36 Mohm added their whole capacitance to that slow tail; the isolation
+  only hid the fast kicks. With the oscillator's NB port tied to a fixed source the row read
+  4.43 us; with its PB port tied off instead it still read 5.01 us.
+- The sinks now take their bias from a diode of their own geometry, fed from PB by a four-high
+  0.15/10 stack (0.04 of a unit) that RUN switches on, so NB carries no device of iw_osc. The
+  start-up at slow reads 4.44 us; iw_osc's period, window and ratio moved by under 2 % (typ
+  995.6 us, 73.3 us, 13.6), its current rose to 3.77 nA at typ for the diode branch, and idle
+  stays at 58 pA at typ.
