@@ -13,10 +13,6 @@ rs vs vdd 10
 vrun runs 0 pwl(0 0 100u 0 100.001u {vdd})
 rrun runs run 10k
 
-* the project options alone stop some corners with "timestep too small" in the bias loop as a
-* detector trips
-.options trtol=1
-
 * supply read back in control
 vlevel nlevel 0 {vdd}
 rlevel nlevel 0 1meg

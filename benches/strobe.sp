@@ -8,10 +8,6 @@ cl rst_n 0 50f
 * the node's decoupling: the string's caps charge at each window's start
 cdec vdd 0 100p
 
-* the oscillator's detectors kick the bias rails at each phase change; with the default
-* truncation tolerance ngspice stopped there with "timestep too small" at the bias loop
-.options trtol=1
-
 * mode strap, low for the trim pick, then tied to the supply
 .param strap=0
 emode ms 0 vdd 0 {strap}

@@ -11,29 +11,39 @@ PMOS diode in moderate inversion, referred to VDD, whose drop (about 0.425 V) ha
 temperature coefficient with the beta multiplier's current; its sink mirrors a 40 um² copy of
 the bias, so that the mirror's offset does not dominate the trip spread. The comparator trips
 where VDD − VREF equals the supply's share across the top of an rhigh divider, so the falling
-trip is drop / (1 − r), with r the tap ratio that the trim code selects. GOOD shorts a bottom
-segment of the divider, which gives every code the same ratio of rising to falling trip; the
-string's compensation caps are sized with rhigh's own substrate capacitance, in both GOOD
-states. A current-starved cap_cmim timer with a Schmitt trigger delays the release. OK gates the
-whole decision path: it is high only when the supply is above about 0.6 V and the bias has
-reached 50 % of its regulated current (the design value of the bias-ok flag), and while it is
-low VREF is clamped to VSS. Every device is sized from EKV all-region theory on fitted n, Kp and
-Early voltage (`make sizing`). The reference and the comparator are drawn (`make layout`), and
-every whole-circuit row simulates their extracted netlists.
+trip is drop / (1 − r), with r the tap ratio that the trim code selects. HELD (GOOD itself in the
+always-on mode) shorts a bottom segment of the divider, which gives every code the same ratio of
+rising to falling trip; the string's compensation caps are sized with rhigh's own substrate
+capacitance, in both states. A current-starved cap_cmim timer with a Schmitt trigger delays the
+release. OK gates the whole decision path: it is high only when the supply is above about 0.6 V
+and the bias has reached 50 % of its regulated current (the design value of the bias-ok flag),
+and while it is low VREF is clamped to VSS. Every device is sized from EKV all-region theory on
+fitted n, Kp and Early voltage (`make sizing`). The reference and the comparator are drawn
+(`make layout`), and every whole-circuit row simulates their extracted netlists.
+
+With MODE = 1 the brown-out comparison is strobed once the node is released. iw_osc, a
+nanopower relaxation oscillator from the bias, makes a window of about 73 us every 1 ms (typ);
+the divider (cut at its VSS end) and the comparator are on only in the window, and iw_strobe's
+register samples GOOD at its end. The register is set while the node is in reset, and the timer
+and the divider's hysteresis switch see the register (HELD), so a released node keeps the lower
+trip between windows. While RST_N is low, and always with MODE = 0, iw_strobe passes GOOD
+straight to the timer and holds EN high, so power-up and recovery never wait for the
+oscillator. OK, the timer and the reset driver stay on in both modes.
 
 ```
- VDD ─┬──────────────┬────────────────────┬─────────────────────┬───────────┐
-      │              │                    │                     │           │
- ┌────┴─────┐ NB  ┌──┴─────────┐ VREF  ┌──┴───────────┐  GOOD ┌──┴──────────┐│
- │ iw_ibias ├────►│ iw_vref    ├──────►│INP           ├──────►│ iw_timer    ├┴─► RST_N
- │ beta mult│ PB  │ PMOS diode │       │ iw_comparator│   │   │ 18 nA→cmim  │   (50 fF)
- │ + kick   ├────►│ drop + OK  ├─OK────┼──────────────┼───┼──►│ Schmitt     │
- │ + BOK    ├BOK─►│ VREF clamp │    ┌─►│INM    EN = 1 │   │   │ GOOD∧DONE∧OK│
- └────┬─────┘     └────────────┘    │  └──────────────┘   │   └─────────────┘
-      │                      ┌──────┴───────┐             │
-      │ NB, PB to mirrors    │ iw_divider   │◄── GOOD ────┘ (hysteresis segment)
-      │                      │ rhigh 20 MΩ  │◄── T3..T0
- VSS ─┴──────────────────────┴──────────────┴───────────────────────────────────────
+ VDD ─┬──────────────┬────────────────────┬───────────────────────────┬───────────┐
+      │              │                    │                           │           │
+ ┌────┴─────┐ NB  ┌──┴─────────┐ VREF  ┌──┴───────────┐ GOOD ┌────────┴───┐ HELD ┌─┴──────────┐
+ │ iw_ibias ├────►│ iw_vref    ├──────►│INP           ├─────►│ iw_strobe  ├─────►│ iw_timer   ├─► RST_N
+ │ beta mult│ PB  │ PMOS diode │       │ iw_comparator│      │ latch, reg,│      │ 18 nA→cmim │  (50 fF)
+ │ + kick   ├────►│ drop + OK  ├─OK────┼──────────────┼──────┼─ 7 gates ──┼─────►│ Schmitt    │
+ │ + BOK    ├BOK─►│ VREF clamp │    ┌─►│INM        EN │◄─EN──┤  MODE ◄────┼─ pin │HELD∧DONE∧OK│
+ └────┬─────┘     └────────────┘    │  └──────────────┘      └─▲───┬──────┘      └──────┬─────┘
+      │  NB, PB to mirrors   ┌──────┴───────┐                  │CK │RUN     RST_N ◄──────┘
+      │                      │ iw_divider   │◄── HELD (HYS)  ┌─┴───▼──┐
+      │                      │ rhigh 20 MΩ  │◄── EN          │ iw_osc │◄── PB
+      │                      │              │◄── T3..T0      └────────┘
+ VSS ─┴──────────────────────┴──────────────┴───────────────────────────────────────────────────
 ```
 
 ## Results
@@ -174,13 +184,15 @@ and the project writes no second check of what its sign-off checks; the item sta
 | iw_divider | VDD VSS T0 T1 T2 T3 HYS EN VTAP | 20 MΩ rhigh string, 16 geometric taps, transmission-gate tree, HYS-switched segment, EN switch at the string's VSS end, compensation caps sized with rhigh's substrate capacitance | 60 nA while EN = 1 |
 | iw_comparator | VDD VSS INP INM NB PB EN GOOD | NMOS pair in moderate inversion, two stages, GOOD = 1 while INP > INM; EN = 0 cuts both stages and a weak pull-up holds GOOD at 0; drawn | 27 nA, 45 nA while GOOD = 0 |
 | iw_timer | VDD VSS NB PB GOOD OK RST_N | 18 nA into 0.52 pF, Schmitt trigger, delayed DONE, RST_N = GOOD ∧ DONE ∧ OK (GOOD is HELD at the top) | 18 nA while timing, leakage after |
-| iw_osc | VDD VSS NB PB RUN CK | strobe oscillator: one charge current steered into an off-phase ramp (2.02 pF) and a window ramp (0.16 pF), starved detectors, NAND latch; CK = 1 is the window | 3.2 nA running, 53 pA stopped |
+| iw_osc | VDD VSS NB PB RUN CK | strobe oscillator: one charge current from PB steered into an off-phase ramp (2.02 pF) and a window ramp (0.16 pF), starved detectors biased from PB while RUN = 1, NAND latch; CK = 1 is the window | 3.8 nA running, 58 pA stopped |
 | iw_strobe | VDD VSS CK MODE RST_N GOOD EN HELD RUN | `rtl/iw_strobe.sv`, synthesised by the kit's stock flow to a latch, a flip-flop and seven gates; `ip/iw_strobe.sp` is its netlist over the kit's standard cells | 1.0 nA leakage at typ (MODE = 0) |
 | iw_por | VDD VSS T0 T1 T2 T3 MODE RST_N | the top, wiring and estimated wire loads between the cells | see the current table |
 
 BOK is a port added to the architecture's iw_ibias and iw_vref, because the reset must not
 depend on a ratio of two mirrors that holds at any current (design notes, "GOOD before the
-bias on a 10 us ramp"). PB reaches iw_comparator's port list but no device in it.
+bias on a 10 us ramp"). PB reaches iw_comparator's port list but no device in it, and NB reaches
+iw_osc's but no device in it: hung on NB, the oscillator's sinks slowed the bias's start-up
+(design notes, "Strobe oscillator: its sinks off NB").
 
 iw_strobe's logic, with strobing = MODE latched in reset ∧ RST_N:
 
@@ -227,9 +239,9 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 Every simulation runs with reltol 3e-5, abstol 1e-14 A, chgtol 1e-16 and gear integration
 (`[spice]` in `signoff/por.toml`): the default tolerances are coarse for branches of a few nA
 and stopped runs with "timestep too small" on NB. rshunt = 1e13 Ω adds 0.1 pA per volt at
-every node for the same reason. The decks that run iw_osc (iw_osc, strobe) add trtol = 1: its
-detectors kick the bias rails at each phase change, and with the default truncation tolerance
-ngspice stopped there. The strobe bench's supply has 100 pF of decoupling behind its 10 Ω,
+every node for the same reason, and trtol = 1 because the edges of the logic and of iw_osc's
+detectors kick the bias loop, where the default truncation tolerance stopped runs (the trim bench
+at slow, on the release edge); it costs about 40 % more time a run. The strobe bench's supply has 100 pF of decoupling behind its 10 Ω,
 because the string's compensation caps recharge at each window's start.
 
 ## Layout of the repository

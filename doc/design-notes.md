@@ -479,3 +479,11 @@ schematic of iw_ibias and iw_osc.
   start-up at slow reads 4.44 us; iw_osc's period, window and ratio moved by under 2 % (typ
   995.6 us, 73.3 us, 13.6), its current rose to 3.77 nA at typ for the diode branch, and idle
   stays at 58 pA at typ.
+
+## Timestep on the release edge with the logic in the top
+Run: `.ci/run` on a clean clone of ce0864f. The trim bench stopped at slow in its 0 C run (code 3)
+with "timestep too small" at the bias loop (NREF), 213 us into the run, where RST_N rises and its
+edge now also reaches iw_strobe's latch and gate. The same deck ran through with trtol = 1
+(plain ngspice on the run's own deck, 43 s), as iw_osc's and the strobe bench's decks already
+did. trtol = 1 is now in the project's `[spice]` options for every run of `signoff/por.toml` and of
+the crossings; a trim run at slow took 32 s with it against 22 s without.
