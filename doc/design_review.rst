@@ -137,7 +137,7 @@ another run.
      - The logic's leakage was left out of the current budget (about 195 nA at ff, 70 C for
        a counter).
      - medium
-     - Two registers (a latch and a flip-flop) and seven gates, drive-2 cells left out of
+     - Two registers (a latch and a flip-flop), six gates and a tie cell, drive-2 cells left out of
        synthesis; period and window from iw_osc.
      - rows iq and iq_fast (MODE = 0, logic included), strobe_iq (MODE = 1, over a whole
        period, every corner); the strobe bench prints the logic's leakage in both modes

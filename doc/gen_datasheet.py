@@ -24,8 +24,12 @@ from model.trip import Corner, ModelError  # noqa: E402
 CORNERS = ("typ", "slow", "fast")
 CORNER_TEMP = {"typ": 27, "slow": 0, "fast": 70}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
-SOURCE = {"layout": "extracted", "schematic": "schematic"}
+SOURCE = {"layout": "extracted", "schematic": "schematic", "configured": "logic and flow"}
 CONFIGS = ("por", "iw_vref", "iw_comparator")
+# benches of the whole circuit: signoff calls their netlist schematic, though the drawn core in it
+# is extracted
+WHOLE = {"trim", "ramp", "brownout", "iq", "untrimmed", "dips", "function", "startup", "slowramp",
+         "strobe", "model"}
 
 
 class DatasheetError(Exception):
@@ -141,6 +145,8 @@ def number(value, digits=3):
         return "–"
     if value == 0:
         return "0"
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
     text = f"{value:.{digits}g}"
     if "e" in text:
         text = f"{value:.2e}"
@@ -176,7 +182,7 @@ def spec_lines(rows, values, pending):
         points = {}
         for where, entry in values.get(name, {}).items():
             corner, _, point = where.partition(" ")
-            points.setdefault(point, {})[corner] = entry
+            points.setdefault(point, {})[corner.rstrip(",")] = entry
         if not points:
             lines.append(f"| {name} | {limit_text(row)} | {unit} | – | – | – | – | "
                          f"{'pending' if listed else 'no figure'} |")
@@ -185,6 +191,8 @@ def spec_lines(rows, values, pending):
             numbers = [entry[0] for entry in corners.values()]
             typ = corners.get("typ", (None,))[0]
             sources = ", ".join(sorted({entry[2] for entry in corners.values()}))
+            if sources == "schematic" and row["figure"].split(".")[0] in WHOLE:
+                sources = "core extracted"
             state = "met" if all(within(row, v) for v in numbers) else "missed"
             if state == "missed" and listed:
                 state = "missed, pending"
@@ -280,22 +288,16 @@ def trim_points(run):
         code = int(base["code"])
         codes = {0: base["trip_code0_mv"], 15: base["trip_code15_mv"]}
         temps = {CORNER_TEMP[name]: base["trip_fall_mv"]}
-        for folder in sorted((Path(run) / "spec" / "trim").glob(f"{name} temp=*")):
+        for folder in sorted((Path(run) / "spec" / "trim").glob(f"{name}_temp_*")):
             found = bench_figures(run, "trim", folder.name, ["trip_fall_mv"])
-            temps[float(folder.name.split("temp=")[1])] = found["trip_fall_mv"]
-        ramp = {}
-        for code_name in ("code0", "code15"):
-            for folder in sorted((Path(run) / "spec" / "ramp").glob(f"{name} tramp=10u*")):
-                found = read_figures(folder / "run.log") if (folder / "run.log").is_file() else {}
-                if f"release_{code_name}_us" in found:
-                    ramp[code_name] = found[f"release_{code_name}_us"]
-            if code_name not in ramp:
-                raise DatasheetError(f"ramp at {name}: no release_{code_name}_us")
+            temps[float(folder.name.split("_temp_")[1])] = found["trip_fall_mv"]
+        found = bench_figures(run, "ramp", f"{name}_tramp_10u", ["release_code0_us", "release_code15_us"])
+        ramp = {"code0": found["release_code0_us"], "code15": found["release_code15_us"]}
         points[name] = {"code": code, "codes": codes, "temps": temps, "release": ramp}
     return points
 
 
-def compose(build, out):
+def compose(build, out, source_commit):
     run = Path(build) / "signoff" / "por"
     reports = {name: read_report(Path(build) / "signoff" / name) for name in CONFIGS}
     values = read_values(run / "spec" / "values.csv")
@@ -325,12 +327,14 @@ def compose(build, out):
         "static trim pins set in steps of about 16 mV. In the strobed mode (MODE = 1) the divider and the",
         "comparator are switched on for a short window once per oscillator period, and the power-on reset",
         "path (bias, reference, OK and timer) stays on.", "",
-        f"Every figure below names where it comes from: **extracted** (the reference and the comparator",
-        f"from their drawn layouts, the other cells as schematics with estimated wire loads, which the",
-        f"sign-off table calls schematic), **schematic**, or **model**. The runs: `make layout && signoff run",
+        f"Every figure below names where it comes from: **core extracted** (the whole circuit, with the",
+        f"reference and the comparator extracted from their drawn layouts and the other cells as",
+        f"schematics with estimated wire loads; the sign-off's own table calls this schematic),",
+        f"**extracted** (a drawn cell alone), **schematic**, **logic and flow**, or **model**. The runs:",
+        f"`make layout && signoff run",
         f"signoff/por.toml` (signoff {reports['por']['version']}, verdict {reports['por']['verdict']}),",
         f"`signoff run signoff/iw_vref.toml` and `signoff/iw_comparator.toml`, and `make model`, on commit",
-        f"{commit()}, collected {date}.", "",
+        f"{source_commit}, collected {date}.", "",
         "## Pins", "",
         "| pin | direction | function |", "|---|---|---|",
         "| VDD | supply | 1.08–1.32 V core supply, monitored |",
@@ -361,16 +365,17 @@ def compose(build, out):
               "Whole circuit with the synthesised logic as transistors (strobe bench), and iw_osc biased by",
               "iw_ibias (iw_osc bench); each at the corner's own supply and temperature unless noted.", "",
               "| figure | typ | slow | fast | from |", "|---|---|---|---|---|"]
-    table = [("period (us)", strobe, "period_us", "extracted"), ("window (us)", strobe, "window_us", "extracted"),
-             ("latency of a 1 mV/us sag from 0.98 V (us)", strobe, "sag_latency_us", "extracted"),
-             ("mean supply current over a period, MODE = 1 (nA)", strobe, "iq_na", "extracted"),
+    table = [("period (us)", strobe, "period_us", "core extracted"),
+             ("window (us)", strobe, "window_us", "core extracted"),
+             ("latency of a 1 mV/us sag from 0.98 V (us)", strobe, "sag_latency_us", "core extracted"),
+             ("mean supply current over a period, MODE = 1 (nA)", strobe, "iq_na", "core extracted"),
              ("logic leakage, MODE = 0, released (nA)", strobe, "logic_leak_mode0_na", "schematic"),
              ("logic leakage, MODE = 1, off phase (nA)", strobe, "logic_leak_mode1_na", "schematic"),
              ("iw_osc running (nA)", osc, "iq_na", "schematic"), ("iw_osc stopped (pA)", osc, "idle_pa", "schematic")]
     for label, source, key, origin in table:
         lines.append(f"| {label} | " + " | ".join(number(source[c][key]) for c in CORNERS) + f" | {origin} |")
     always = " / ".join(f"{c} {number(v)} nA" for c, v in iq_always.items())
-    lines += ["", f"The always-on current at 1.2 V, MODE = 0, logic leakage included (iq bench, extracted): {always}.",
+    lines += ["", f"The always-on current at 1.2 V, MODE = 0, logic leakage included (iq bench, core extracted): {always}.",
               "The strobed latency is at most one period plus one window; the always-on assert row is the",
               "MODE = 0 figure.", "",
               "## Trim", "",
@@ -419,9 +424,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="writes doc/datasheet.md and its curves")
     parser.add_argument("--build", type=Path, default=ROOT / "build")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--commit", help="the commit whose runs fill --build (default: this tree's)")
     args = parser.parse_args(argv)
     try:
-        text = compose(args.build, args.out)
+        text = compose(args.build, args.out, args.commit or commit())
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

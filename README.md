@@ -4,7 +4,8 @@ iw_por is a nanopower power-on reset and brown-out monitor for the 1.2 V core do
 energy-autonomous sensor node, on IHP SG13G2. It holds RST_N low while the supply ramps up,
 releases it a bounded delay after the supply passes its rising trip, and pulls it low within
 about a microsecond when the supply sags through the falling trip of 0.95 V, which four static
-trim pins set in steps of about 16 mV. It draws about 240 nA at 1.2 V.
+trim pins set in steps of about 16 mV. It draws about 240 nA at 1.2 V, and about 170 nA with
+the brown-out comparison strobed (MODE = 1).
 
 A beta-multiplier current reference in weak inversion biases every block. The reference is a
 PMOS diode in moderate inversion, referred to VDD, whose drop (about 0.425 V) has nearly zero
@@ -36,7 +37,7 @@ oscillator. OK, the timer and the reset driver stay on in both modes.
  ┌────┴─────┐ NB  ┌──┴─────────┐ VREF  ┌──┴───────────┐ GOOD ┌────────┴───┐ HELD ┌─┴──────────┐
  │ iw_ibias ├────►│ iw_vref    ├──────►│INP           ├─────►│ iw_strobe  ├─────►│ iw_timer   ├─► RST_N
  │ beta mult│ PB  │ PMOS diode │       │ iw_comparator│      │ latch, reg,│      │ 18 nA→cmim │  (50 fF)
- │ + kick   ├────►│ drop + OK  ├─OK────┼──────────────┼──────┼─ 7 gates ──┼─────►│ Schmitt    │
+ │ + kick   ├────►│ drop + OK  ├─OK────┼──────────────┼──────┼─ 6 gates ──┼─────►│ Schmitt    │
  │ + BOK    ├BOK─►│ VREF clamp │    ┌─►│INM        EN │◄─EN──┤  MODE ◄────┼─ pin │HELD∧DONE∧OK│
  └────┬─────┘     └────────────┘    │  └──────────────┘      └─▲───┬──────┘      └──────┬─────┘
       │  NB, PB to mirrors   ┌──────┴───────┐                  │CK │RUN     RST_N ◄──────┘
@@ -48,46 +49,131 @@ oscillator. OK, the timer and the reset driver stay on in both modes.
 
 ## Results
 
-Figures from `make layout && signoff run signoff/por.toml` on a clean clone of commit 5b4b6f8
-(2026-12-25), with iw_vref and iw_comparator extracted from their drawn layouts and iw_ibias,
-iw_divider and iw_timer simulated as schematics with estimated wire loads between the cells
-(signoff's table calls such a run "schematic", because not every cell is drawn). No figure here
-comes from a model. The trim code is found at 27 C for each process corner (codes 7, 3 and 12 at
-typ, slow and fast) and kept at the corner's supply and temperature. The corners are typ (tt,
-1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C).
+Figures from `.ci/run` on a clean clone of commit d2a23a5 (2026-12-25), which ran `make layout`
+and `signoff run` on each configuration, with iw_vref and iw_comparator extracted from their
+drawn layouts and iw_ibias, iw_divider, iw_timer, iw_osc and iw_strobe (the flow's synthesised
+netlist over the kit's standard cells) simulated as schematics with estimated wire loads
+between the cells; signoff's table calls such a run "schematic", because not every cell is
+drawn. The model's row compares the model with these transistors. The trim code is found at
+27 C for each process corner (codes 7, 3 and 12 at typ, slow and fast) and kept at the corner's
+supply and temperature. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast
+(ff, 1.32 V, 70 C). All three configurations end in SIGNOFF PASS; the items still open are the
+project's own rows of `signoff/pending`, listed below.
 
-| row | limit | typ | slow | fast | state |
-|---|---|---|---|---|---|
-| falling trip after trim | 920–980 mV | 942.9 mV | 958.9 mV | 960.2 mV | met |
-| hysteresis | 60–140 mV | 77.0 mV | 81.6 mV | 75.3 mV | met |
-| reset hold, 10 us ramp, codes 0 and 15 | ≤ 10 % | 0.0036 % | 3.33 % | 0.0035 % | met |
-| reset hold, 1 ms ramp, codes 0 and 15 | ≤ 10 % | 0.0003 % | 0.0004 % | 0.0028 % | met |
-| release after 1.15 V, 10 us ramp, codes 0 / 15 | 5–50 us | 20.4 / 22.4 us | 35.5 / 38.2 us | 9.3 / 10.9 us | met |
-| assert at 0.1 V/us | ≤ 3 us | 1.12 us | 1.19 us | 0.82 us | met |
-| quiescent current at 1.2 V (budget 250 nA) | ≤ 500 nA | 239.6 nA | – | – | met |
-| untrimmed trip sigma, 30 samples, code 8 | ≤ 15 mV | 8.79 mV | – | – | met |
-| dips at 1.08 V, 150 mV / 100 ns at 1 MHz (stretch) | ≥ 10 % | 99.8 % | 99.7 % | 99.8 % | met |
-| trip drift at 0 / 70 C (stretch) | ±15 mV | +1.4 / −1.5 mV | +4.0 / −7.1 mV | −4.3 / +12.0 mV | met |
-| function, whole sequence | 0 misses | 0 | 0 | 0 | met |
-| start-up settle after 0.9 V, 10 us ramp | ≤ 5 us | 3.80 us | 4.42 us | 3.68 us | met |
-| start-up settle after 0.9 V, 1 ms ramp | ≤ 5 us | 0 us | 0 us | 0 us | met |
-| 100 ms ramp: reset hold until GOOD (project row) | ≤ 10 % | 0.0003 % | 0.00003 % | 0.0028 % | met |
-| 100 ms ramp: release after GOOD (project row) | 5–50 us | 17.4 us | 29.5 us | 8.8 us | met |
-| 100 ms ramp: GOOD against the static rising trip (project row) | ±5 mV | −1.1 mV | −1.4 mV | −0.8 mV | met |
-| trip at codes 0 / 15, 27 C (reach) | – | 840 / 1076 mV | 909 / 1164 mV | 778 / 996 mV | recorded |
-| model against transistors | ±10 mV | – | – | – | not built |
-| logic bench, reset test, flow | – | – | – | – | not built |
+| row | limit | typ | slow | fast |
+|---|---|---|---|---|
+| falling trip after trim | 920–980 mV | 943.1 mV | 959.0 mV | 960.4 mV |
+| hysteresis | 60–140 mV | 77.0 mV | 81.7 mV | 75.4 mV |
+| reset hold, 10 us ramp, codes 0 / 15 | ≤ 10 % | 0.0082 / 0.0082 % | 7.3 / 7.3 % | 0.0045 / 0.0044 % |
+| reset hold, 1 ms ramp, codes 0 / 15 | ≤ 10 % | 0.00034 / 0.00034 % | 0.001 / 0.0011 % | 0.0028 / 0.0028 % |
+| release after 1.15 V, 10 us ramp, codes 0 / 15 | 5–50 us | 20.2 / 22.3 us | 35.0 / 38.0 us | 9.4 / 10.9 us |
+| assert at 0.1 V/us | ≤ 3 us | 1.12 us | 1.19 us | 0.82 us |
+| quiescent current at 1.2 V, MODE = 0 | ≤ 500 nA | 240.8 nA | – | 488.7 nA (project row iq_fast) |
+| untrimmed trip sigma, 30 samples, code 8 | ≤ 15 mV | 8.79 mV | – | – |
+| dips at 1.08 V, 150 mV / 100 ns at 1 MHz (stretch) | ≥ 10 % | 99.8 % | 99.7 % | 99.8 % |
+| trip drift at 0 / 70 C (stretch) | ±15 mV | +1.4 / -1.4 mV | +4.0 / -7.0 mV | -4.3 / +12.1 mV |
+| function, whole sequence, MODE = 0 | 0 misses | 0 | 0 | 0 |
+| start-up settle after 0.9 V, 10 us ramp | ≤ 5 us | 3.82 us | 4.45 us | 3.68 us |
+| start-up settle after 0.9 V, 1 ms ramp | ≤ 5 us | 0 us | 0 us | 0 us |
+| model against transistors, falling trip | ±10 mV | -1.39 mV | -1.00 mV | -1.71 mV |
+| logic bench failures / reset test unknown outputs | 0 / 0 | 0 / 0 | – | – |
+| flow: route violations, setup / hold slack (slow and fast, 5 % derate) | 0, ≥ 0 ns | 0, 999.9 / 14.85 ns | – | – |
+| 100 ms ramp: reset hold until GOOD (project row) | ≤ 10 % | 0.00027 % | 5.8e-05 % | 0.0028 % |
+| 100 ms ramp: release after GOOD (project row) | 5–50 us | 17.4 us | 29.6 us | 8.8 us |
+| 100 ms ramp: GOOD against the static rising trip (project row) | ±5 mV | -1.1 mV | -1.4 mV | -0.8 mV |
 
 The start-up figure of 0 on the 1 ms ramp means that the bias and the drop were settled before
-the supply reached 0.9 V. On the 10 us ramp GOOD rises late rather than early: at typ it rises at
-1.164 V for code 0 and 1.320 V for code 15 (static rising trips 0.907 and 1.161 V), because the
-reference is valid only about 4 us after the supply passes 0.9 V; at slow it rises at the end of
-the ramp. The release, timed from 1.15 V, stays inside its window at every corner.
+the supply reached 0.9 V. On the 10 us ramp GOOD rises late rather than early, because the
+reference is valid only about 4 us after the supply passes 0.9 V; the release, timed from
+1.15 V, stays inside its window at every corner. The reset hold at slow on the 10 us ramp reads
+7.3 % against 3.3 % before the logic joined the top: the peak lies where the supply passes
+0.4 V, where the reset driver's pull-down is in weak inversion, and RST_N now also drives
+iw_strobe's latch and gate (a probe run of the ramp bench's deck on the CI run of ce0864f showed
+RST_N at 30 mV at 0.40 V and below 1 mV from 0.42 V); the coupling through those inputs is the
+likely cause and was not traced further. The always-on current at fast (ff, 70 C, 1.2 V)
+includes 32 nA of logic leakage.
 
-The untrimmed row's 30 samples read 8.79 mV; `make mismatch` (the same row on 200 samples, seed
-7, drawn core extracted, on the same clone) reads σ = 8.93 mV, with trips from 937.5 to
-978.8 mV. Before the reference sink and the comparator's pair were resized, 200 samples read
-12.9 mV (design notes, "Untrimmed spread led by the reference sink's mirror").
+The untrimmed row's 30 samples read 8.79 mV. `make mismatch` (the same row on 200 samples, seed
+7, drawn core extracted) read σ = 8.93 mV on commit 5b4b6f8, before the strobed mode; it was not
+rerun on this design.
+
+### The strobed brown-out mode
+
+Project rows of `signoff/por.toml` on the same run, whole circuit with MODE = 1 (strobe bench)
+and iw_osc biased by iw_ibias (iw_osc bench); schematic, with the drawn core extracted.
+
+| row | limit | typ | slow | fast |
+|---|---|---|---|---|
+| power-up in MODE = 1: release after GOOD | 5–50 us | 19.2 us | 30.0 us | 10.4 us |
+| rising edges of RST_N to 100 us after release (T2) | exactly 1 | 1 | 1 | 1 |
+| lowest RST_N at 1.00 V, first window (S2) | ≥ 90 % | 100.00 % | 100.00 % | 100.00 % |
+| lowest RST_N at 1.00 V, after windows at the supply (S2) | ≥ 90 % | 100.00 % | 100.00 % | 100.00 % |
+| 1 mV/us sag: latency over period + window (T1) | ≤ 1 | 0.18 | 0.50 | 0.50 |
+| supply parked at 0.80 V: highest RST_N (T1) | ≤ 10 % | 5e-06 % | 2e-06 % | 0.0001 % |
+| sag to 0.5 V in an off phase, back to 0.93 V: highest RST_N (T3) | ≤ 10 % | 0.0001 % | 0.0003 % | 0.0008 % |
+| mean supply current over a period, MODE = 1 (T4) | ≤ 500 nA | 169.0 nA | 101.1 nA | 417.1 nA |
+| iw_osc window | ≥ 30 us (≥ 65 us slow) | 73.3 us | 104.0 us | 43.0 us |
+| iw_osc period | 400–2500 us | 996 us | 1394 us | 589 us |
+| iw_osc period over window | 10–20 | 13.6 | 13.4 | 13.7 |
+| iw_osc first period against later | ±20 % | -0.24 % | -0.19 % | -0.30 % |
+| iw_osc stop, RUN falling to CK low | ≤ 1 us | 0.00021 us | 0.006 us | 0.00068 us |
+| iw_osc running / stopped, typ | ≤ 5 nA / ≤ 100 pA | 3.77 nA / 58 pA | – | – |
+| iw_osc CK during a 10 us ramp with RUN = 0 | ≤ 10 % | 1.33 % | 2.13 % | 1.23 % |
+
+The strobe bench finds the trim code in MODE = 0 (the strap is driven by the bench), then powers
+up in MODE = 1. Its sags are placed from the first off phase, and it prints no figure unless a
+window ends inside each segment at 1.00 V (the first window, with the register at its set value,
+and a later one, after windows at the corner's supply). The 1 mV/us sag asserted RST_N 196, 743
+and 319 us after the supply passed 0.98 V (typ, slow, fast), at the end of the next window.
+In the Icarus bench the same cases pass on the RTL and on the synthesised gates (row
+logic_bench), and the reset test finds no unknown output on either (row logic_reset).
+
+Current table, at each corner's own supply and temperature unless noted (nA):
+
+| line | typ | slow | fast | from |
+|---|---|---|---|---|
+| whole circuit, MODE = 0, 1.2 V, released (rows iq, iq_fast) | 240.8 | – | 488.7 | iq bench |
+| whole circuit, MODE = 1, mean over one period (row strobe_iq) | 169.0 | 101.1 | 417.1 | strobe bench |
+| iw_strobe leakage, MODE = 0, released | 1.05 | 0.08 | 32.2 | strobe bench, logic alone |
+| iw_strobe leakage, MODE = 1, off phase | 1.31 | 0.09 | 45.7 | strobe bench, logic alone |
+| iw_osc running, mean over one period | 3.77 | 1.81 | 11.9 | iw_osc bench |
+| iw_osc stopped | 0.058 | 0.013 | 1.92 | iw_osc bench |
+
+The strobed current at typ is 169 nA against the plan's aim of 150 nA; the always-on part
+(bias 87 nA, reference 45 nA, timer and logic) is most of it.
+
+### The model and its yield
+
+The model (`model/`) writes the falling trip as (drop(T, V) − offset(T)) / (1 − r(code)), the
+rising trip with the ratio of the string with its hysteresis segment in, the drop's temperature
+curve fitted at 0, 27 and 70 C, and the comparator's edges. Its command bench `model` fits it at
+each corner from block runs in the same run and simulates the whole circuit at the code that the
+model picks: the model's falling trip lies 1.39, 1.00 and 1.71 mV below the transistors' (typ,
+slow, fast; row model_trip, ±10 mV). The trip's noise is an estimate from `.noise` of the
+reference, the tap and the comparator, integrated over the comparator's first-stage bandwidth:
+0.6 to 1.0 mV rms on the supply.
+
+`make model` (`python3 -m model fit-and-yield --config model/benches.toml --jobs 2`, seed 7) fits
+the model at the three corners, takes the mismatch σ from 100 block samples (drop 2.64 mV,
+comparator offset 2.40 mV, tap ratio 470 ppm) and draws 2,000 samples over process (tt, ss and ff
+with their passives), supply 1.08 to 1.32 V, temperature 0 to 70 C, mismatch and noise. Every
+sample's trip after trim lies inside 0.95 V ± 30 mV (934.2 to 968.8 mV), its hysteresis inside
+60 to 140 mV, and its rising trip below its supply: 0 failures in 2,000. Untrimmed at code 8
+(typ, 27 C, mismatch alone) the model reads σ = 7.98 mV. The model draws no crossing of passives
+against transistors; on transistors those crossings put the trim out of reach (below). These
+figures are from `make datasheet` on a clean clone of d2a23a5 (its `make model` step took 483 s);
+the same command in the working tree gave identical figures.
+
+### The datasheet
+
+`make datasheet` runs the sign-off and the model and writes `doc/datasheet.md` and its curves
+(`doc/trip_temperature.png`, `doc/trip_code.png`, `doc/corners.png`) with `doc/gen_datasheet.py`;
+each figure there is marked model, schematic, core extracted, extracted or logic and flow, and
+the page names its runs and commit. On the clean clone of d2a23a5 the sign-off and model steps of
+`make datasheet` ran (36 min) but its last step stopped: that commit's generator did not take
+the logic rows' netlist label ("configured") nor the run folders' names for 'at' points. The
+committed datasheet was written by the mended generator of the next commit from that clone's
+runs (`python3 doc/gen_datasheet.py --build <clone>/build --commit d2a23a5`).
 
 ### The drawn core
 
@@ -100,11 +186,14 @@ the same clone (extracted netlists; both runs end in SIGNOFF PASS):
 | cell | DRC (kit's main and maximal decks) | LVS | area | wiring | row | typ | slow | fast |
 |---|---|---|---|---|---|---|---|---|
 | iw_vref | no violation | 28 devices, 7 ports match | 1339 um² | 67.2 fF | drop VDD − VREF, 380–475 mV | 426.1 mV | 463.2 mV | 399.4 mV |
-| iw_comparator | no violation | 20 devices, 8 ports match | 931 um² | 46.9 fF | input crossing at 45 mV/us to GOOD, ≤ 1.5 us | 0.63 us | 0.79 us | 0.46 us |
+| iw_comparator | no violation | 23 devices, 8 ports match | 931 um² | 49.0 fF | input crossing at 45 mV/us to GOOD, ≤ 1.5 us | 0.63 us | 0.79 us | 0.47 us |
+| | | | | | EN falling to GOOD falling (90 %), ≥ 15 ns | 32.0 ns | 46.4 ns | 25.0 ns |
 
 The drop's limits are the drops that the 16 trim codes bring to a 0.95 V trip (376 to 480 mV by
-the divider's tap ratios), 4 to 5 mV inside them. The comparator's limit is its share of the
-3 us assert budget. Each configuration holds a planted layout slip, caught by its LVS: in
+the divider's tap ratios), 4 to 5 mV inside them. The comparator's crossing limit is its share
+of the 3 us assert budget; its off delay is the hold time that iw_strobe's register needs, since
+it samples GOOD on the edge that drops EN (the flow's SDC takes 15 ns as GOOD's minimum input
+delay). The off-state pull-up (a 0.15/10 PMOS) is drawn in the PMOS row beside the second stage. Each configuration holds a planted layout slip, caught by its LVS: in
 iw_comparator one half of the INP side of the pair takes INM at its gate
 (`tests/faults/comparator_pair_crossed.patch`), in iw_vref the sink cascode's gate is wired to
 NB in place of its bias VC (`tests/faults/vref_cascode_gate.patch`). Signoff runs no density
@@ -139,6 +228,13 @@ equals slow.
 | ss_fastpass | ss, 1.08 V, 0 C, res and cap bcs | 3.53 us | 979.5 mV (0) | 79.9 mV | 0.93 us | **code 15 never released** | 266 nA |
 | ff_slowpass | ff, 1.32 V, 70 C, res and cap wcs | 4.38 us | **897.2 mV (15)** | 73.4 mV | 1.28 us | 19.3 / 21.0 us | 293 nA |
 
+These crossings ran before the strobed mode was added (the EN switch in the divider, the
+comparator's pull-up, iw_osc and iw_strobe in the top) and were not rerun on this design.
+iw_osc's own bench ran at all six crossings on a private copy of the crossings configuration
+(schematic, before its sinks moved off NB): period 490 to 1714 us, window 35.9 us (ff, 70 C,
+1.08 V) to 127 us (ss, 0 C, 1.32 V), period over window 13.3 to 13.7, 1.6 to 10.0 nA; all six met
+the window's 30 us. `make crossings` now includes that bench.
+
 Reset was held on the 10 us ramp at every crossing (at most 3.33 %). Three cases miss and stand
 in `signoff/pending`. At ss_cold_high the reference's drop enters its 2 % band 5.09 us after the
 supply passes 0.9 V, 0.09 us late, after the bias itself at 4.67 us. With passives against
@@ -152,21 +248,30 @@ and the divider's compensation left out rhigh's substrate capacitance (design no
 
 ### The whole of CI
 
-`.ci/run` on a clean clone of commit a4f0a17, with the shared folder beside it and an empty HOME,
-on 8 cores, took 559 s of wall time: pytest (63 tests passed), `make layout`, then
+`.ci/run` on a clean clone of commit d2a23a5, with the shared folder beside it and an empty HOME,
+on 8 cores, took 1690 s of wall time (28 min): pytest (94 tests passed), `make layout`, then
 `signoff run` on iw_comparator and iw_vref (both SIGNOFF PASS, each with its layout fault caught)
-and on por (SIGNOFF OPEN: every failure is on the pending list; the planted timer fault caught).
-Its figures are identical to the run above.
+and on por (SIGNOFF PASS: 37 rows met; the planted faults in the timer, in the divider's
+hysteresis segment and in iw_strobe's RTL caught). The strobe bench at slow (about 19 min) sets
+the run's length.
 
-Every miss and every part not built yet is in `signoff/pending`, which CI prints. Not done yet:
-the Python error and noise model (`make model`, row model_trip and its planted fault), the strobed
-brown-out mode (iw_strobe, iw_osc, the logic bench, reset test and flow rows, the logic fault),
-the datasheet (`make datasheet`), and a bias nearer the specification's 30 nA (iw_ibias draws
-87 nA, 36 of it in the output buffers that keep the start-up row met). The specification also asks
-for two of the kit's rules (LU.b and the wide-metal spacing) measured by a script of the
-project's own. The sign-off's DRC runs the kit's main and maximal decks, which hold both rules,
-and the project writes no second check of what its sign-off checks; the item stays open as
-`rule_scripts`.
+The planted faults, each a patch that signoff applies to a copy:
+
+| fault | slip | caught by |
+|---|---|---|
+| `timer_discharge_polarity.patch` | the timer's discharge switch is driven by START, not its complement, so reset is never released | row function_typ |
+| `divider_hysteresis_piece.patch` | a piece of the hysteresis segment ends on the string's bottom, halving the segment; the model's hysteresis moves from 75.1 to 39.3 mV (model bench's block part, typ) | row hysteresis (39.2 to 45.7 mV over the corners) |
+| `strobe_held_reset_zero.patch` | iw_strobe's register is reset to 0, not set to 1; with this logic the node then never releases | row logic_bench |
+| `comparator_pair_crossed.patch` | in iw_comparator's layout one half of the INP side takes INM | LVS of iw_comparator |
+| `vref_cascode_gate.patch` | in iw_vref's layout the sink cascode's gate goes to NB | LVS of iw_vref |
+
+Open items, all in `signoff/pending`, which CI prints: the crossings of passives against
+transistors put the trim out of reach and the start-up at ss, 0 C, 1.32 V misses by 0.09 us
+(above, one attempt each); iw_ibias draws 87 nA against the specification's about 30 nA, 36 of
+it in the output buffers that keep the start-up row met. The specification also asks for two of
+the kit's rules (LU.b and the wide-metal spacing) measured by a script of the project's own. The
+sign-off's DRC runs the kit's main and maximal decks, which hold both rules, and the project
+writes no second check of what its sign-off checks; the item stays open as `rule_scripts`.
 
 ## Ports
 
@@ -185,7 +290,7 @@ and the project writes no second check of what its sign-off checks; the item sta
 | iw_comparator | VDD VSS INP INM NB PB EN GOOD | NMOS pair in moderate inversion, two stages, GOOD = 1 while INP > INM; EN = 0 cuts both stages and a weak pull-up holds GOOD at 0; drawn | 27 nA, 45 nA while GOOD = 0 |
 | iw_timer | VDD VSS NB PB GOOD OK RST_N | 18 nA into 0.52 pF, Schmitt trigger, delayed DONE, RST_N = GOOD ∧ DONE ∧ OK (GOOD is HELD at the top) | 18 nA while timing, leakage after |
 | iw_osc | VDD VSS NB PB RUN CK | strobe oscillator: one charge current from PB steered into an off-phase ramp (2.02 pF) and a window ramp (0.16 pF), starved detectors biased from PB while RUN = 1, NAND latch; CK = 1 is the window | 3.8 nA running, 58 pA stopped |
-| iw_strobe | VDD VSS CK MODE RST_N GOOD EN HELD RUN | `rtl/iw_strobe.sv`, synthesised by the kit's stock flow to a latch, a flip-flop and seven gates; `ip/iw_strobe.sp` is its netlist over the kit's standard cells | 1.0 nA leakage at typ (MODE = 0) |
+| iw_strobe | VDD VSS CK MODE RST_N GOOD EN HELD RUN | `rtl/iw_strobe.sv`, synthesised by the kit's stock flow to a latch, a flip-flop, six gates and a tie cell; `ip/iw_strobe.sp` is its netlist over the kit's standard cells | 1.0 nA leakage at typ (MODE = 0) |
 | iw_por | VDD VSS T0 T1 T2 T3 MODE RST_N | the top, wiring and estimated wire loads between the cells | see the current table |
 
 BOK is a port added to the architecture's iw_ibias and iw_vref, because the reset must not

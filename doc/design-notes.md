@@ -487,3 +487,11 @@ edge now also reaches iw_strobe's latch and gate. The same deck ran through with
 (plain ngspice on the run's own deck, 43 s), as iw_osc's and the strobe bench's decks already
 did. trtol = 1 is now in the project's `[spice]` options for every run of `signoff/por.toml` and of
 the crossings; a trim run at slow took 32 s with it against 22 s without.
+
+## The datasheet generator against a real run
+Run: `make datasheet` on a clean clone of d2a23a5. The sign-off and the model ran; the generator
+stopped on its first input, because the logic and flow rows carry the netlist label
+"configured" in values.csv, which it did not know, and it looked for 'at' points' run folders
+under names such as "typ temp=0" where the sign-off writes "typ_temp_0". Both are mended, the
+labels now also tell the whole-circuit rows (core extracted) from block-only ones, and the
+datasheet names the commit of the runs it reads (`--commit`).
