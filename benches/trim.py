@@ -46,14 +46,14 @@ def read_waveform(path):
     return {name: data[:, i] for i, name in enumerate(names)}
 
 
-def trip(time, supply, good, edge, start, stop):
-    """supply where good crosses half the supply, first time after start, before stop"""
+def crossing(time, x, good, half, edge, start, stop):
+    """x where good crosses half its supply, first time after start, before stop"""
     inside = (time >= start) & (time <= stop)
     if not inside.any():
         raise MeasureError("window outside the waveform")
     sign = 1 if edge == "rise" else -1
-    level = sign * (good - supply / 2)
-    first = np.argmax(inside)
+    level = sign * (good - half)
+    first = int(np.argmax(inside))
     if level[first] > 0:
         raise WindowMiss(f"good already past its {edge} at the window's start")
     for i in range(first, len(time) - 1):
@@ -61,8 +61,13 @@ def trip(time, supply, good, edge, start, stop):
             break
         if level[i] <= 0 < level[i + 1]:
             share = -level[i] / (level[i + 1] - level[i])
-            return supply[i] + share * (supply[i + 1] - supply[i])
+            return float(x[i] + share * (x[i + 1] - x[i]))
     raise WindowMiss(f"no {edge} of good in the window")
+
+
+def trip(time, supply, good, edge, start, stop):
+    """supply where good crosses half the supply, first time after start, before stop"""
+    return crossing(time, supply, good, supply / 2, edge, start, stop)
 
 
 def check_log(text):

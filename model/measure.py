@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.append(str(Path(__file__).resolve().parents[1] / "benches"))
-from trim import MeasureError, WindowMiss, check_log, read_waveform, trip  # noqa: E402,F401
+from trim import MeasureError, WindowMiss, check_log, crossing, read_waveform, trip  # noqa: E402,F401
 
 
 def column(wave, name, path="sweep"):
@@ -21,25 +21,6 @@ def settled(time, value, start, stop):
     if inside.sum() < 2:
         raise MeasureError(f"window {start:g}-{stop:g} s outside the run")
     return float(np.mean(value[inside]))
-
-
-def crossing(time, x, good, half, edge, start, stop):
-    """x where good crosses half its supply, first time after start, before stop"""
-    inside = (time >= start) & (time <= stop)
-    if not inside.any():
-        raise MeasureError("window outside the sweep")
-    sign = 1 if edge == "rise" else -1
-    level = sign * (good - half)
-    first = int(np.argmax(inside))
-    if level[first] > 0:
-        raise WindowMiss(f"good already past its {edge} at the window's start")
-    for i in range(first, len(time) - 1):
-        if time[i] > stop:
-            break
-        if level[i] <= 0 < level[i + 1]:
-            share = -level[i] / (level[i + 1] - level[i])
-            return float(x[i] + share * (x[i + 1] - x[i]))
-    raise WindowMiss(f"no {edge} of good in the sweep")
 
 
 def comparator_edges(wave, start, turn, path="sweep"):
