@@ -91,16 +91,26 @@ if rise gt 0 and rise lt level and trim_best ge 0
     let after = vecmax(good*(time gt tlive))
     if before lt 0 and after gt 0
       meas tran tgood when good=0 rise=1 from=$&tlive
+      meas tran tlast when good=0 rise=last from=$&tlive
       meas tran vgood find v(vdd) at=tgood
       let shift = (vgood - rise)*1000
       echo "good_shift_mv = $&shift"
       meas tran hold max ratio from=$&tlive to=$&tgood
       echo "rst_hold_pct = $&hold"
+
+      * rising edges of good through half the supply: a blip that falls back counts,
+      * and the release is timed from the last edge
+      let above = (good gt 0)*(time gt tlive)
+      let points = length(above)
+      let step = above[1,points-1] - above[0,points-2]
+      let rising = step gt 0
+      let edges = mean(rising)*length(rising)
+      echo "good_edges = $&edges"
       meas tran before find half at=$&tlive
       let after = vecmax(half*(time gt tlive))
       if before lt 0 and after gt 0
         meas tran trelease when half=0 rise=1 from=$&tlive
-        let release = (trelease - tgood)*1e6
+        let release = (trelease - tlast)*1e6
         echo "t_release_us = $&release"
       end
     end

@@ -495,3 +495,49 @@ stopped on its first input, because the logic and flow rows carry the netlist la
 under names such as "typ temp=0" where the sign-off writes "typ_temp_0". Both are mended, the
 labels now also tell the whole-circuit rows (core extracted) from block-only ones, and the
 datasheet names the commit of the runs it reads (`--commit`).
+
+## The trim's reach over process: the drop, its bias and the comparator's common mode
+Worked out before the reference was redrawn, from the review's table of untrimmed trips (trim
+bench at 27 C, core extracted, commit 21baace) and a DC run of a 1u/30u sg13_lv_pmos diode at a
+fixed current (27 C, kit models at tt, ss and ff).
+
+The falling trip is D / (1 − r(code)), D = VDD − VREF. The 16 codes are geometric, 1.63 % a step,
+so the trim reaches 1.281:1. For every process combination to pick a code from 2 to 13, which
+keeps two codes (3.3 %) at each end for the mismatch's 3σ, the nine combinations of MOS corner
+and passives at 27 C must lie within 1.0163^12 = 1.21:1 of each other. Two things broke that:
+- The bias current came from n UT ln 8 across 3.25 MΩ of rhigh, so the drop followed rhigh's
+  corner, about ±4.5 % of trip. A bias whose current is a constant inversion coefficient of a
+  MOS (a loop with no resistor) takes rhigh out of the trip altogether; only the divider's
+  ratio, which no sheet value moves, is left of the passives.
+- At a fixed current the diode's drop moves by +50 / −53 mV from tt to ss / ff at every current
+  from 5 to 200 nA (0.436 / 0.487 / 0.383 V at 20 nA, 0.705 / 0.757 / 0.649 V at 200 nA): a
+  threshold shift, which no choice of current cancels. Only a larger drop shrinks its share:
+  the ratio (D + 52 mV) / (D − 52 mV) is 1.28 at 0.425 V, 1.21 at 0.55 V, 1.19 at 0.60 V and
+  1.17 at 0.66 V. A constant inversion coefficient also removes the mobility's share, which at
+  a fixed current adds a few mV at ss.
+
+Temperature. At a constant inversion coefficient the drop is VT(T) + n UT g(IF), so its slope is
+dVT/dT + (n k/q) g(IF): the threshold's negative slope is cancelled by the PTAT part at a high
+IF, which puts the zero-TC drop near the threshold extrapolated to 0 K, about 0.6 to 0.66 V for
+this PMOS (the same diode at a fixed 200 nA, IF about 20, has +0.09 mV/K at 0.705 V and −0.12 mV/K
+at 0.594 V). The aim is therefore a drop of about 0.62 to 0.66 V at an IF of 10 to 30, the trip
+drift staying within the stretch row's ±15 mV, which a drop slope of ±0.1 mV/K over 27 K keeps
+to about ±4 mV of trip.
+
+Headroom at 1.08 V and 0 C (slow). The drop is about 0.71 V at ss, 0 C, and the sink, a
+weak-inversion NMOS mirror of NB, keeps most of its current down to about 0.1 V. The reference is
+therefore valid from a supply of about 0.81 V, below every falling trip after trim (≥ 0.92 V);
+at 1.08 V VREF sits at 0.37 V.
+
+The comparator's input common mode at the trip is 0.95 V − D: about 0.29 V at tt, 0.24 V at ss
+and 0 C, about 0.35 V at ff. The NMOS pair of the time (two 0.6/10 halves a side, source at VSS
+through its tail) needs 0.275 V of gate drive at ss and 0 C before its tail has any headroom, so
+it cannot decide there. The comparator takes a PMOS pair instead: at ss and 0 C its sources sit
+about 0.5 V above 0.24 V, so the tail keeps about 0.2 V of a 0.95 V supply, and the inputs may go
+down to VSS.
+
+The OK threshold. Below the reference's own headroom (about 0.8 V) VREF sits near VSS, since the
+drop exceeds the supply, while the tap sits at r VDD, at least 0.15 V above it from 0.6 V on: the
+PMOS pair reads "bad" there as long as its tail conducts. So OK keeps its threshold near 0.6 V
+(0.69 V at ss and 0 C), and the start-up bench's low-supply sweep (VTAP below VREF while OK is
+high) guards the whole range.
