@@ -4,8 +4,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := trim untrimmed ramp brownout iq dips startup function slowramp strobe iw_osc model
 CELLS := iw_vref iw_comparator
 CROSSINGS := ss_hot ff_cold ff_hot_low ss_cold_high ss_fastpass ff_slowpass
+PROCESS := tt_typ tt_wcs tt_bcs ss_typ ss_wcs ss_bcs ff_typ ff_wcs ff_bcs
 
-.PHONY: all deps sizing divider strobe logic flow sim test pytest signoff layout mismatch crossings model datasheet clean
+.PHONY: all deps sizing divider strobe logic flow sim test pytest signoff layout mismatch crossings process model datasheet clean
 
 all: sizing
 
@@ -63,6 +64,18 @@ crossings: layout
 	  grep -v '^row,' $$run/spec/values.csv; \
 	done
 
+# the trim bench at the nine combinations of MOS corner and passives, 27 C: the codes picked
+process: layout
+	@mkdir -p build/process
+	@for corner in $(PROCESS); do \
+	  signoff sim benches/process.toml trim --corner $$corner -j 1 \
+	    --out build/process/$$corner > build/process/$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(PROCESS); do \
+	  test -f build/process/$$corner/spec/values.csv || { echo "no result: $$corner"; exit 1; }; \
+	  grep -v '^row,' build/process/$$corner/spec/values.csv; \
+	done
+
 signoff: layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  signoff run $$config || exit 1; \
@@ -70,7 +83,8 @@ signoff: layout
 
 test: pytest signoff
 
-# model fit at three corners and the 2,000-sample yield estimate: build/model/yield.md
+# model fit over MOS corner x rhigh x cap_cmim, mismatch at ss, tt and ff, and the 2,000-sample
+# yield estimate: build/model/yield.md
 model: deps layout
 	$(PYTHON) -m model fit-and-yield --config model/benches.toml --jobs 2
 

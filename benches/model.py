@@ -128,7 +128,8 @@ class Bench:
         return "vsup vs 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
     def taps(self):
-        """the 16 tap ratios from one operating point, HYS = 1 and HYS = 0, at 27 C and the corner's"""
+        """the 16 tap ratios r(code) = VTAP / VDD from one operating point, HYS = 1 and HYS = 0, at 0, 27 and
+        70 C and the corner's own temperature"""
         both = dict(VDD="vdd", VSS="0", EN="vdd", **code_pins(8, "vdd"))
         body = "\n".join([
             instance("xdh", "iw_divider", dict(both, HYS="vdd", VTAP="vth"), self.netlist),
@@ -137,7 +138,7 @@ class Bench:
             "ch vth 0 1f", "cl vtl 0 1f",
             "vsup vs 0 0.95", "rs vs vdd 10"])
         vectors = " ".join(["v(vdd)", "v(vth)", "v(vtl)"] + [f"v(x{d}.tap{c})" for d in ("dh", "dl") for c in range(16)])
-        temps = sorted({27.0, self.temp})
+        temps = sorted({float(t) for t in TEMPS} | {self.temp})
         control = self.temperature_runs(lambda t: ["dc vsup 0.9 1.0 0.05", "wrdata taps_{temp}.txt " + vectors], temps)
         folder = self.run("taps", body, control, temps)
         fall, rise = {}, {}

@@ -1,13 +1,13 @@
 Design review record
 ====================
 
-The plan was reviewed before design (R1 to R11), its strobed mode twice more (S1 and S2, then
-T1 to T4), and the first circuit once (V1 to V6, project at commit 3fc0f47). Each review worked
-concrete cases through the plan or the built netlists; V1 to V6 also ran the project's benches
-and its own probe decks. This table is the one record of every finding: the failing case, its
-severity, the fix or the reason for none, and the test, bench or run that covers it. Figures
-named here come from the signoff run named in the README's results table unless the row names
-another run.
+The plan was reviewed before design (R1 to R11), its strobed mode twice more (S1 and S2, then T1
+to T4), the first circuit once (V1 to V6, project at commit 3fc0f47), and the drawn circuit once
+(W1 to W6, commit 21baace, core extracted). Each review worked concrete cases through the plan
+or the built netlists; V1 to V6 and W1 to W6 also ran the project's benches and their own probe
+decks. This table is the one record of every finding: the failing case, its severity, the fix or
+the reason for none, and the test, bench or run that covers it. Figures named here come from the
+signoff run named in the README's results table unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +181,62 @@ another run.
      - Not changed yet: the buffers carry the start-up row's margin; a project row in
        ``signoff/pending`` (``bias_current``) keeps it open.
      - row iq (whole circuit)
+   * - W1
+     - The trim cannot reach 0.95 V where rhigh's corner crosses the MOS corner: at ff with
+       slow passives code 15 trips at 897.3 mV; at ss with fast passives code 0 is picked at
+       979.7 mV and code 15's rising trip (1.353 V) lies above the supply (commit 21baace, core
+       extracted). The nine combinations of MOS corner and passives spanned 1.375:1 against
+       the trim's 1.281:1.
+     - serious
+     - The reference's sink is six narrow stacks (0.3/9) whose threshold moves further with
+       the MOS corner than the NB diode's, so the sink's current takes out most of the diode's
+       corner shift; the diode is two 0.7/10 units. Three resistor-free bias loops and a
+       PTAT-cell reference were tried first and failed (design notes, "The reference's corner
+       spread"). The codes picked at the nine combinations at 27 C run from 2 to 13.
+     - rows trip_fall_passives and hysteresis_passives of ``signoff/crossings.toml`` (ss and
+       ff with crossed passives, in CI); ``make process`` records the nine codes; ``make
+       crossings``
+   * - W2
+     - The yield estimate drew process from three points, never rhigh apart from the MOS
+       corner, with typical mismatch at every corner and the code picked on the fitted
+       corner, so it could not see W1.
+     - serious
+     - ``make model`` draws the MOS corner, rhigh's and cap_cmim's sheet values as separate
+       N(0,1) variables with the kit's corners at ±3σ, interpolates every fitted figure
+       through the nine MOS × passives runs, takes each MOS corner's own mismatch σ (100
+       samples at ss, tt and ff), and picks each sample's code on its own trips with the
+       trim bench's search; a sample out of reach or never released fails.
+     - ``tests/test_model.py`` (a case out of the trim's reach and one never released,
+       ``tests/cases/model_*.json``); the recorded yield in the README
+   * - W3
+     - On a 1 s ramp at typ GOOD rose to 0.51 V 25.6 us before its real rise and fell back;
+       the gates reading it drew crossbar current, the supply sagged through 10 ohm and the
+       release was timed from the blip.
+     - medium
+     - iw_comparator feeds O1 from a 0.5 nA PB stack through a switch that O2 turns on as it
+       falls, so the output is regenerative, with 1.3 to 2.6 mV of hysteresis at the input.
+       The slowramp bench counts GOOD's rising edges and times the release from the last.
+     - row slow_ramp_good_edges (exactly one edge on the 100 ms ramp) and slow_ramp_release,
+       every corner
+   * - W4
+     - The logic's load on RST_N doubles the reset hold at slow on the 10 us ramp (7.28 %
+       against 3.35 % with iw_strobe's RST_N input fed from a copy), because the driver's gate
+       lags the supply until 0.42 V.
+     - medium
+     - Open, for the next issue: a power-up default on the driver's gate, or a separate
+       buffer for the logic's RST_N input.
+     - row reset_hold at slow
+   * - W5
+     - iw_ibias draws 87 nA against the specification's about 30 nA.
+     - medium
+     - Open. Two loop branches at the 18 nA unit that every block mirrors already take
+       36 nA; the three resistor-free loops tried at 40 nA or less failed (W1). A block near
+       30 nA needs a smaller unit, which rescales every block's bias and its speed rows.
+     - row iq; ``bias_current`` in ``signoff/pending``
+   * - W6
+     - The trim bench reads the falling trip on a 1 mV/us fall; a 1 mV/ms fall asserts 2.4,
+       4.3 and 0.5 mV higher (typ, slow, fast), so the code is picked on a dynamic trip.
+     - minor
+     - Open, for the next issue: a slower final approach, or a delay correction measured in
+       the same run.
+     - a brownout row for the 1 mV/ms fall, within ±2 mV (to be added with the fix)

@@ -379,7 +379,7 @@ def compose(build, out, source_commit):
               "The strobed latency is at most one period plus one window; the always-on assert row is the",
               "MODE = 0 figure.", "",
               "## Trim", "",
-              "Falling trip at 27 C for every code, from the model fitted at each corner; the codes that the",
+              "Falling trip at 27 C for every code, from the model at each corner's own process point; the codes that the",
               "trim bench measured on transistors are in brackets.", "",
               "| code | typ | slow | fast |", "|---|---|---|---|"]
     for code in range(16):
@@ -404,12 +404,19 @@ def compose(build, out, source_commit):
         lines.append(f"| {name} | {int(m['code'])} | {m['trip_model_mv']:.1f} | {m['trip_sim_mv']:.1f} | "
                      f"{m['trip_err_mv']:+.2f} |")
     summary = yields["summary"]["all"]
+    causes = yields["summary"].get("first_cause")
+    if not isinstance(causes, dict):
+        raise DatasheetError("garbled yield estimate: no failures by first cause")
+    cause_text = ", ".join(f"{cause} {count}" for cause, count in causes.items() if count) or "none"
     lines += ["", f"Yield estimate on the model, `{yields['command']}` ({yields['samples']} samples, seed",
-              f"{yields['seed']}, {yields['mismatch_samples']} mismatch samples at typ): trip after trim within",
+              f"{yields['seed']}; process as three continuous variables, the MOS corner and rhigh's and",
+              f"cap_cmim's sheet values, each with the kit's corner at 3 sigma; each MOS corner's own",
+              f"mismatch from {yields['mismatch_samples']} samples at ss, tt and ff): trip after trim within",
               f"0.95 V ± 30 mV {summary['trip_yield'] * 100:.2f} %, hysteresis 60–140 mV "
               f"{summary['hyst_yield'] * 100:.2f} %, rising trip below the drawn supply "
               f"{summary['release_yield'] * 100:.2f} %, trips after trim from {summary['fall_min'] * 1e3:.1f} to "
-              f"{summary['fall_max'] * 1e3:.1f} mV, {yields['failures']} failing samples. Untrimmed (code 8, typ,",
+              f"{summary['fall_max'] * 1e3:.1f} mV, {yields['failures']} failing samples (by first cause: "
+              f"{cause_text}). Untrimmed (code 8, typ,",
               f"27 C, mismatch alone): sigma {yields['untrimmed']['sigma'] * 1e3:.2f} mV.", "",
               "## Curves", "",
               "![falling trip against temperature](trip_temperature.png)", "",

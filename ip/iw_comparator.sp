@@ -1,4 +1,5 @@
-* two-stage comparator, moderate-inversion nmos pair; GOOD = 1 while INP > INM
+* two-stage comparator, moderate-inversion nmos pair, regenerative by a switched feed into O1;
+* GOOD = 1 while INP > INM
 .subckt iw_comparator VDD VSS INP INM NB PB EN GOOD
 
 * tail, 1.5 bias units, 27 nA; EN opens it
@@ -25,6 +26,15 @@ xm4b O1 D1 VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
 * layout dummies at the array's ends, shorted
 xdp1 VDD VDD VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xdp2 VDD VDD VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
+
+* hysteresis: while O2 is low (GOOD high) a 0.15/50 stack from PB, 0.5 nA, feeds O1, about 2 mV
+* at the input. it turns on as O2 falls, so O2 and GOOD snap through mid-supply on any ramp
+xmha H1 PB VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xmhb H2 PB H1 VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xmhc H3 PB H2 VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xmhd H4 PB H3 VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xmhe H5 PB H4 VDD sg13_lv_pmos w=0.15u l=10u ng=1
+xmhs O1 O2 H5 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * second stage, pmos common source against one bias unit; short, so O1 carries little charge
 xm5 O2 O1 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1

@@ -1,25 +1,35 @@
 * mos-only threshold reference: a pmos diode near its zero-tc bias, referred to VDD, and its ok flag
 .subckt iw_vref VDD VSS NB PB BOK VREF OK
 
-* reference diode, 3 series units as one long device: IF 3.6, gm/ID 13 at 18 nA, the
-* zero-tc bias with the beta-multiplier current. the channel's own transit time sets a tail
-* on VREF after start-up, 1.5 us at ss 0 C with 1/40, and goes with L squared; 1/30 at one
-* unit keeps the IF and most of the area that sets its share of the trip spread
-xmra VREF VREF R1 VDD sg13_lv_pmos w=1u l=10u ng=1
-xmrb R1 VREF R2 VDD sg13_lv_pmos w=1u l=10u ng=1
-xmrc R2 VREF VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+* reference diode, two 0.7/10 units as one 0.7/20: IF 3.4, gm/ID 13 at 18 nA, near the zero-tc
+* bias with the beta-multiplier current. the channel's transit time sets a tail on VREF after
+* start-up that goes with L squared: 20 um settles 0.5 us sooner than the 30 um of 1/30 at ss 0 C
+xmra VREF VREF R1 VDD sg13_lv_pmos w=0.7u l=10u ng=1
+xmrb R1 VREF VDD VDD sg13_lv_pmos w=0.7u l=10u ng=1
 * dummies at the row ends
-xmdp1 VDD VDD VDD VDD sg13_lv_pmos w=1u l=10u ng=1
-xmdp2 VDD VDD VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+xmdp1 VDD VDD VDD VDD sg13_lv_pmos w=0.7u l=10u ng=1
+xmdp2 VDD VDD VDD VDD sg13_lv_pmos w=0.7u l=10u ng=1
 
-* reference current, one unit from NB, cascoded: the drop's supply sensitivity came
-* from this sink's Early voltage of about 3 V. two 2/10 units in series, 40 um2 against
-* the NB diode's 40 um2: each mV of their offset moves the trip by about 4 mV
-xms1a RX NB S1 VSS sg13_lv_nmos w=2u l=10u ng=1
-xms1b S1 NB VSS VSS sg13_lv_nmos w=2u l=10u ng=1
+* reference current, one unit from NB as six 0.3/18 stacks, cascoded. the narrow channel's
+* threshold moves further with the MOS corner than the 2 um NB diode's, so the sink draws less
+* at ss and more at ff and takes out about two thirds of the diode's corner shift (ss over ff
+* 1.27 with the 2 um sink, 1.09 with this one); 32 um2 keeps the drop's sigma near 3 mV
+xms1a RX NB S1 VSS sg13_lv_nmos w=0.3u l=9u ng=1
+xms1b S1 NB VSS VSS sg13_lv_nmos w=0.3u l=9u ng=1
+xms2a RX NB S2 VSS sg13_lv_nmos w=0.3u l=9u ng=1
+xms2b S2 NB VSS VSS sg13_lv_nmos w=0.3u l=9u ng=1
+xms3a RX NB S3 VSS sg13_lv_nmos w=0.3u l=9u ng=1
+xms3b S3 NB VSS VSS sg13_lv_nmos w=0.3u l=9u ng=1
+xms4a RX NB S4 VSS sg13_lv_nmos w=0.3u l=9u ng=1
+xms4b S4 NB VSS VSS sg13_lv_nmos w=0.3u l=9u ng=1
+xms5a RX NB S5 VSS sg13_lv_nmos w=0.3u l=9u ng=1
+xms5b S5 NB VSS VSS sg13_lv_nmos w=0.3u l=9u ng=1
+xms6a RX NB S6 VSS sg13_lv_nmos w=0.3u l=9u ng=1
+xms6b S6 NB VSS VSS sg13_lv_nmos w=0.3u l=9u ng=1
 xmc VREF VC RX VSS sg13_lv_nmos w=3u l=1u ng=1
-* dummy at the sink's open end; the cascode stands at the other
-xmdn VSS VSS VSS VSS sg13_lv_nmos w=2u l=10u ng=1
+* dummies at the sink row's ends
+xmdn1 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=9u ng=1
+xmdn2 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=9u ng=1
 
 * cascode bias, a quarter unit into a 4 x 0.15/10 diode at IF 2, VC about 0.25 V
 xmv1 VC PB VDD VDD sg13_lv_pmos w=0.25u l=10u ng=1
@@ -33,7 +43,12 @@ xmvd VD VC VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
 xmo1 OB PB VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1
 xmta OC NO OB VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xmtb OZ NO OC VDD sg13_lv_pmos w=0.15u l=10u ng=1
-xmo5 OZ NB VSS VSS sg13_lv_nmos w=0.25u l=10u ng=1
+* pull-down, a quarter unit as a 1/40 stack: a single 0.25/10 drew more than the pull-up at
+* ff, where the narrow channel's threshold falls, and held OK low in 6 of 100 mismatch samples
+xmo5a OZ NB O51 VSS sg13_lv_nmos w=1u l=10u ng=1
+xmo5b O51 NB O52 VSS sg13_lv_nmos w=1u l=10u ng=1
+xmo5c O52 NB O53 VSS sg13_lv_nmos w=1u l=10u ng=1
+xmo5d O53 NB VSS VSS sg13_lv_nmos w=1u l=10u ng=1
 
 * the detector's stack gates hang on a copy of NB, one unit into a diode like the NB
 * buffer's: its nodes creep for about 15 us as xmo1 enters triode, and on NB itself that

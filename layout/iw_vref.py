@@ -12,16 +12,22 @@ import gdstk
 # its gates stacked in columns, so its nets stay off the analog tracks
 DEVICES = [
     # name   type  w     l     row  left     gate    right   abut  align
-    ("xmdp1", "p", 1.0, 10.0, "B", "VDD", "VDD", "VDD", False, None),
-    ("xmra", "p", 1.0, 10.0, "B", "VREF", "VREF", "R1", False, None),
-    ("xmrb", "p", 1.0, 10.0, "B", "R1", "VREF", "R2", True, None),
-    ("xmrc", "p", 1.0, 10.0, "B", "R2", "VREF", "VDD", True, None),
-    ("xmdp2", "p", 1.0, 10.0, "B", "VDD", "VDD", "VDD", True, None),
+    ("xmdp1", "p", 0.7, 10.0, "B", "VDD", "VDD", "VDD", False, None),
+    ("xmra", "p", 0.7, 10.0, "B", "VREF", "VREF", "R1", False, None),
+    ("xmrb", "p", 0.7, 10.0, "B", "R1", "VREF", "VDD", True, None),
+    ("xmdp2", "p", 0.7, 10.0, "B", "VDD", "VDD", "VDD", True, None),
+    # the NB copy's diode, moved off the sink's row: NO stays on the ch1 track
+    ("xmqb", "n", 2.0, 10.0, "D", "VSS", "NO", "Q1", False, None),
+    ("xmqa", "n", 2.0, 10.0, "D", "Q1", "NO", "NO", True, None),
     ("xmva", "n", 0.15, 10.0, "D", "VC", "VC", "VA", False, None),
     ("xmvb", "n", 0.15, 10.0, "D", "VA", "VC", "VB", False, None),
     ("xmvc", "n", 0.15, 10.0, "D", "VB", "VC", "VD", False, None),
     ("xmvd", "n", 0.15, 10.0, "D", "VD", "VC", "VSS", False, None),
-    ("xmo5", "n", 0.25, 10.0, "D", "VSS", "NB", "OZ", False, None),
+    # the ok pull-down's 1/40 stack in one diffusion, VSS to OZ, where the single device stood
+    ("xmo5d", "n", 1.0, 10.0, "D", "VSS", "NB", "O53", False, None),
+    ("xmo5c", "n", 1.0, 10.0, "D", "O53", "NB", "O52", True, None),
+    ("xmo5b", "n", 1.0, 10.0, "D", "O52", "NB", "O51", True, None),
+    ("xmo5a", "n", 1.0, 10.0, "D", "O51", "NB", "OZ", True, None),
     ("xmo6", "n", 0.15, 1.0, "D", "OZB", "OZ", "ON", False, None),
     ("xmo7", "n", 0.15, 1.0, "D", "ON", "BOK", "VSS", False, None),
     ("xmo10", "n", 0.15, 1.0, "D", "VSS", "OZB", "OK", False, None),
@@ -30,16 +36,27 @@ DEVICES = [
     ("xmq1", "p", 1.0, 10.0, "C", "VDD", "PB", "NO", False, None),
     ("xmo1", "p", 0.5, 10.0, "C", "VDD", "PB", "OB", False, None),
     ("xmta", "p", 0.15, 10.0, "C", "OB", "NO", "OC", False, None),
-    ("xmtb", "p", 0.15, 10.0, "C", "OC", "NO", "OZ", False, "xmo5"),
+    # over the pull-down's west end: OZ's track starts east of NO's last gate
+    ("xmtb", "p", 0.15, 10.0, "C", "OC", "NO", "OZ", False, "xmo5d"),
     ("xmo8", "p", 0.15, 1.0, "C", "VDD", "OZ", "OZB", False, "xmo6"),
     ("xmo9", "p", 0.15, 1.0, "C", "OZB", "BOK", "VDD", False, "xmo7"),
     ("xmo11", "p", 0.15, 1.0, "C", "VDD", "OZB", "OK", False, "xmo10"),
     ("xmc", "n", 3.0, 1.0, "E", "VREF", "VC", "RX", False, None),
-    ("xms1a", "n", 2.0, 10.0, "E", "RX", "NB", "S1", False, None),
-    ("xms1b", "n", 2.0, 10.0, "E", "S1", "NB", "VSS", True, None),
-    ("xmdn", "n", 2.0, 10.0, "E", "VSS", "VSS", "VSS", True, None),
-    ("xmqb", "n", 2.0, 10.0, "E", "VSS", "NO", "Q1", True, None),
-    ("xmqa", "n", 2.0, 10.0, "E", "Q1", "NO", "NO", True, None),
+    # the sink's six stacks in one diffusion, VSS S RX S VSS ..., between its dummies
+    ("xmdn1", "n", 0.3, 9.0, "E", "VSS", "VSS", "VSS", False, None),
+    ("xms1b", "n", 0.3, 9.0, "E", "VSS", "NB", "S1", True, None),
+    ("xms1a", "n", 0.3, 9.0, "E", "S1", "NB", "RX", True, None),
+    ("xms2a", "n", 0.3, 9.0, "E", "RX", "NB", "S2", True, None),
+    ("xms2b", "n", 0.3, 9.0, "E", "S2", "NB", "VSS", True, None),
+    ("xms3b", "n", 0.3, 9.0, "E", "VSS", "NB", "S3", True, None),
+    ("xms3a", "n", 0.3, 9.0, "E", "S3", "NB", "RX", True, None),
+    ("xms4a", "n", 0.3, 9.0, "E", "RX", "NB", "S4", True, None),
+    ("xms4b", "n", 0.3, 9.0, "E", "S4", "NB", "VSS", True, None),
+    ("xms5b", "n", 0.3, 9.0, "E", "VSS", "NB", "S5", True, None),
+    ("xms5a", "n", 0.3, 9.0, "E", "S5", "NB", "RX", True, None),
+    ("xms6a", "n", 0.3, 9.0, "E", "RX", "NB", "S6", True, None),
+    ("xms6b", "n", 0.3, 9.0, "E", "S6", "NB", "VSS", True, None),
+    ("xmdn2", "n", 0.3, 9.0, "E", "VSS", "VSS", "VSS", True, None),
 ]
 
 # rows top to bottom: channel side, channel, rail; placed in the order of ORDER
@@ -51,15 +68,15 @@ ORDER = ["B", "D", "C", "E"]
 TRACKS = {
     "ch0": [["VREF"]],
     "ch1": [["PB", "OZB"], ["NO", "OZ"], ["VC", "OK"], ["NB", "BOK"]],
-    "ch2": [["VREF", "NO"], ["VC", "NB"]],
+    "ch2": [["VREF", "RX"], ["VC", "NB"]],
 }
-# metal3 risers: net, x (east or west of the rows, or over a device's gate), tracks joined
+# metal3 risers: net, x (east or west of the rows, east of some rows only, or over a
+# device's gate), tracks joined. VREF's east riser stands at the logic's end, not the sink's
 RISERS = [
     ("VREF", "west", ["ch0", "ch2"]),
-    ("VREF", "east", ["ch0", "xD"]),
+    ("VREF", "east:BCD", ["ch0", "xD"]),
     ("VC", "xmc", ["ch1", "ch2"]),
-    ("NO", "xmqb", ["ch1", "ch2"]),
-    ("NB", "xmo5", ["ch1", "ch2"]),
+    ("NB", "xmo5d", ["ch1", "ch2"]),
 ]
 PORTS = {"VREF": "ch2", "NB": "ch2", "PB": "ch1", "BOK": "ch1", "OK": "ch1"}
 
@@ -172,6 +189,7 @@ def build(out, folder):
     active = []
     gates = {}
     starts = {}
+    row_end = {}
     for row in ORDER:
         x = 0.0
         last = None
@@ -193,6 +211,7 @@ def build(out, folder):
             y0 = y[row]
             top.add(gdstk.Reference(cell, (x, y0)))
             active.append((kind, x + ax0, y0 + ay0, x + ax1, y0 + ay1))
+            row_end[row] = max(row_end.get(row, x + ax1), x + ax1)
             lcol = (x + lcol[0], y0 + lcol[1], x + lcol[2], y0 + lcol[3])
             rcol = (x + rcol[0], y0 + rcol[1], x + rcol[2], y0 + rcol[3])
             px0, py0, px1, py1 = extent(cell, GATPOLY)
@@ -243,6 +262,13 @@ def build(out, folder):
             reach.setdefault(("x" + row, net), []).append((x0 + x1) / 2)
             continue
         if net.endswith(".") or ((ch, net) not in y and net != rail_net):
+            # a narrow column shared inside a stack only: metal1 area grown toward the channel
+            x0, y0, x1, y1 = pin[-4:]
+            alone = all(abs(p[1] - pin[1]) < 1e-6 for _, n, p in pins if n == net)
+            if alone and pin[0] != "gate" and (x1 - x0) * (y1 - y0) < 0.09:
+                tall_m1 = 0.1 / (x1 - x0)
+                rect(top, METAL1, x0, y0 if side > 0 else y1, x1,
+                     y0 + tall_m1 if side > 0 else y1 - tall_m1)
             continue
         toward = -side if net == rail_net else side
         target = rail[net] if net == rail_net else y[ch, net]
@@ -267,6 +293,8 @@ def build(out, folder):
     # metal3 risers, and the tracks out to them
     for net, where, joined in RISERS:
         rx = {"west": x_min - 1.5, "east": x_max + 1.0}.get(where) or gates.get(where)
+        if where.startswith("east:"):
+            rx = max(row_end[r] for r in where[5:]) + 1.0
         ends = [y[ch, net] for ch in joined if (ch, net) in reach]
         for ch in joined:
             if (ch, net) in reach:

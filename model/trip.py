@@ -39,6 +39,7 @@ class Corner:
     sigma: dict = field(default_factory=dict)   # drop, offset, ratio: mismatch sigma
 
     def ratios(self, edge, temp):
+        """r(code) at temp, linear between the fitted temperatures, held beyond them"""
         table = self.ratio_fall if edge == "fall" else self.ratio_rise
         temps = sorted(float(t) for t in table)
         if not temps:
@@ -56,18 +57,22 @@ class Corner:
         return [a + share * (b - a) for a, b in zip(rows[lower], rows[upper])]
 
     def drop_at(self, temp, supply):
+        """D(T, V) = D27 + a (T - 27) + b (T - 27)^2 + dD/dV (V - 0.95)"""
         return quadratic(self.drop, temp) + self.drop_supply * (supply - V_REF)
 
     def offset_at(self, edge, temp):
+        """OS(T) = OS27 + a (T - 27) + b (T - 27)^2, the comparator's edge on INM - INP"""
         return quadratic(self.offset_fall if edge == "fall" else self.offset_rise, temp)
 
     def falling(self, code, temp, shift=None):
+        """V = (D(T, V) + dD - OS_fall(T) - dOS) / (1 - r_fall(code, T) - dr)"""
         shift = shift or {}
         ratio = self.ratios("fall", temp)[code] + shift.get("ratio", 0.0)
         return falling_trip(lambda v: self.drop_at(temp, v) + shift.get("drop", 0.0),
                             ratio, self.offset_at("fall", temp) + shift.get("offset", 0.0))
 
     def rising(self, code, temp, shift=None):
+        """V = (D(T, V) + dD - OS_rise(T) - dOS) / (1 - r_rise(code, T) - dr)"""
         shift = shift or {}
         ratio = self.ratios("rise", temp)[code] + shift.get("ratio_rise", shift.get("ratio", 0.0))
         return rising_trip(lambda v: self.drop_at(temp, v) + shift.get("drop", 0.0),

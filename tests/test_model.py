@@ -8,9 +8,12 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(ROOT))
 
-from model import Corner, ModelError, falling_trip, rising_trip  # noqa: E402
+import json  # noqa: E402
+
+from model import Corner, ModelError, Process, falling_trip, rising_trip  # noqa: E402
 from model import measure, montecarlo  # noqa: E402
-from model.__main__ import read_samples  # noqa: E402
+from model.process import MISMATCH, RUNS  # noqa: E402
+from model.__main__ import read_samples, sigma_from  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from model.trip import pick_code, worst  # noqa: E402
 
@@ -78,6 +81,21 @@ def test_sweep_without_a_column_fails():
         measure.comparator_edges(wave, 0, 40e-6)
 
 
+def test_mismatch_run_without_regulation_is_counted(tmp_path):
+    folder = tmp_path / "spec" / "model_mismatch"
+    for sample, text in enumerate(["regulated = 1\nedge_found = 1\ndrop_mv = 425.1\noffset_mv = 0.5\nratio_ppm = 556000\n",
+                                   "regulated = 0\nedge_found = 1\n", "regulated = 1\nedge_found = 0\n"]):
+        (folder / f"ff_typ_sample_{sample}").mkdir(parents=True)
+        (folder / f"ff_typ_sample_{sample}" / "run.log").write_text(text)
+    values, flags = read_samples(tmp_path, "ff_typ")
+    assert values["drop_mv"] == [425.1]
+    assert flags == {"no_regulation": 1, "no_edge": 1, "runs": 3}
+    with pytest.raises(MeasureError, match="fewer than 10"):
+        sigma_from(values, flags)
+    with pytest.raises(MeasureError, match="no mismatch runs in .* at ss_typ"):
+        read_samples(tmp_path, "ss_typ")
+
+
 def test_missing_mismatch_figure_fails():
     with pytest.raises(MeasureError, match="missing offset_mv"):
         read_samples(CASES / "model_mismatch_missing")
@@ -101,8 +119,10 @@ def test_code_pick_in_both_orders():
     assert pick_code(ahead) == pick_code(dict(reversed(list(ahead.items())))) == 4
 
 
-def corner(name="typ", drop27=0.425):
-    ratios = [1 - drop27 / (0.95 * np.exp((code - 7.5) * 0.0163)) for code in range(16)]
+def corner(name="typ", drop27=0.425, design=None):
+    """taps for a design point midway between codes 7 and 8 at the drop design (default drop27)"""
+    design = drop27 if design is None else design
+    ratios = [1 - design / (0.95 * np.exp((code - 7.5) * 0.0163)) for code in range(16)]
     rise = [1 - (1 - r) / 1.075 for r in ratios]
     return Corner(name=name, drop=[drop27, 0.0, 0.0], drop_supply=0.0, offset_fall=[0.0, 0.0, 0.0],
                   offset_rise=[-0.002, 0.0, 0.0], ratio_fall={27.0: ratios}, ratio_rise={27.0: rise},
@@ -143,15 +163,147 @@ def test_noise_band_known_answers():
     assert measure.bandwidth(frequency, gain) == pytest.approx(1e3, rel=0.02)
 
 
+SIGMA = {"drop": 0.001, "offset": 0.003, "ratio": 0.0005, "samples": 100, "runs": 100, "no_regulation": 0,
+         "no_edge": 0}
+
+# falling trip at code 0, 27 C, of the nine MOS x passives runs (mV), the design review's W1 table
+W1 = {"ss_wcs": 908.7, "ss_typ": 940.1, "ss_bcs": 985.3, "tt_wcs": 809.2, "tt_typ": 840.2, "tt_bcs": 884.6,
+      "ff_wcs": 703.7, "ff_typ": 734.2, "ff_bcs": 777.9}
+
+
+def process(drop=lambda m, r, c: 0.425, sigmas=None):
+    fits = {name: corner(name, drop(*point), 0.425) for name, point in RUNS.items()}
+    return Process(fits, sigmas or {name: dict(SIGMA) for name in MISMATCH})
+
+
+def w1_process():
+    """the trip at code 0 scales with the drop, so each run's drop gives its W1 trip"""
+    code0 = corner().falling(0, 27)
+    drops = {name: 0.425 * W1[name] / 1e3 / code0 for name in W1}
+    drops["tt_cap_bcs"] = drops["tt_cap_wcs"] = drops["tt_typ"]
+    fits = {name: corner(name, drops[name], 0.425) for name in RUNS}
+    return Process(fits, {name: dict(SIGMA) for name in MISMATCH})
+
+
+def test_process_interpolation_known_answer():
+    # quadratic in m and r with a cross term, and cap_cmim's own linear part
+    def drop(m, r, c):
+        return 0.425 + 0.004 * m + 0.0005 * m * m - 0.006 * r + 0.001 * m * r + 0.0003 * c
+    fitted = process(lambda m, r, c: drop(m, r, c))
+    for point in [(0, 0, 0), (-3, 3, 3), (1.5, -1.0, 0.0), (-0.7, 2.2, -1.4), (2.0, 0.5, 2.5)]:
+        assert fitted.corner(*point).drop[0] == pytest.approx(drop(*point), abs=1e-12)
+    terms = fitted.drop_terms()
+    assert terms["m"] == pytest.approx(0.004, abs=1e-12)
+    assert terms["mr"] == pytest.approx(0.001, abs=1e-12)
+    assert terms["m2r2"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_each_mos_corner_has_its_own_mismatch():
+    sigmas = {"ss_typ": dict(SIGMA, drop=0.003), "tt_typ": dict(SIGMA), "ff_typ": dict(SIGMA, drop=0.002)}
+    fitted = process(sigmas=sigmas)
+    assert fitted.sigma_at(-3)["drop"] == pytest.approx(0.003)
+    assert fitted.sigma_at(-1.5)["drop"] == pytest.approx(0.002)
+    assert fitted.sigma_at(3)["drop"] == pytest.approx(0.002)
+    assert fitted.sigma_at(-5)["drop"] == pytest.approx(0.003)
+    assert fitted.corner(-3, 0, 0).sigma["drop"] == pytest.approx(0.003)
+    with pytest.raises(ModelError, match="no mismatch sigma"):
+        process(sigmas={"tt_typ": dict(SIGMA), "ff_typ": dict(SIGMA)})
+    with pytest.raises(ModelError, match="no mismatch sigma of offset"):
+        process(sigmas=dict(sigmas, ss_typ={"drop": 0.001, "ratio": 0.0005}))
+    with pytest.raises(ModelError, match="no count of no_edge"):
+        process(sigmas=dict(sigmas, ss_typ={"drop": 0.001, "offset": 0.003, "ratio": 0.0005, "runs": 100,
+                                            "no_regulation": 0}))
+
+
+def test_runs_without_figures_fail_their_share():
+    # 30 of 100 ff runs had no reference in regulation: 30 % of samples at m = 3 fail so
+    sigmas = {name: dict(SIGMA) for name in MISMATCH}
+    sigmas["ff_typ"]["no_regulation"] = 30
+    fitted = process(sigmas=sigmas)
+    assert fitted.failure_at(3)["no_regulation"] == pytest.approx(0.3)
+    assert fitted.failure_at(1.5)["no_regulation"] == pytest.approx(0.15)
+    assert fitted.failure_at(-2)["no_regulation"] == 0
+    rows = montecarlo.run(fitted, samples=400, seed=7)
+    blocked = [r for r in rows if r["cause"] == "reference not in regulation"]
+    assert blocked and all(r["mos"] > 0 for r in blocked)
+
+
+def test_process_needs_every_run(tmp_path):
+    fits = {name: corner(name) for name in RUNS if name != "ff_wcs"}
+    with pytest.raises(ModelError, match="no block run at ff_wcs"):
+        Process(fits, {name: dict(SIGMA) for name in MISMATCH})
+    fitted = process(lambda m, r, c: 0.425 + 0.01 * m)
+    fitted.save(tmp_path / "process.json")
+    loaded = Process.load(tmp_path / "process.json")
+    assert loaded.corner(1.2, -0.4, 0.3).falling(5, 27) == pytest.approx(fitted.corner(1.2, -0.4, 0.3).falling(5, 27))
+    (tmp_path / "bad.json").write_text('{"fits": {}}')
+    with pytest.raises(ModelError, match="garbled"):
+        Process.load(tmp_path / "bad.json")
+
+
+def case(name):
+    data = json.loads((CASES / name).read_text())
+    sample = Corner(**data["corner"])
+    return sample, montecarlo.assess(sample, data["supply"], data["temp"], data["shift"], data["shift"])
+
+
+def test_sample_out_of_reach_fails():
+    sample, row = case("model_out_of_reach.json")
+    # every code trips below 0.92 V: code 15, the highest, at 896.7 mV
+    assert row["code"] == 15
+    assert row["reach"][1] * 1e3 == pytest.approx(896.7, abs=0.1)
+    assert row["cause"] == "out of reach low"
+    assert not row["trip_ok"]
+    result = montecarlo.summary([row])
+    assert result["all"]["failures"] == 1
+    assert result["first_cause"]["out of reach low"] == 1
+
+
+def test_rising_trip_above_the_supply_is_not_released():
+    sample, row = case("model_not_released.json")
+    assert row["code"] == 7 and row["trip_ok"] and row["hyst_ok"]
+    assert row["rise"] > 1.08
+    assert row["faults"] == ["not released"]
+    result = montecarlo.summary([row])
+    assert result["all"]["failures"] == 1 and result["first_cause"]["not released"] == 1
+    # the same part at the top of the supply range releases
+    data = json.loads((CASES / "model_not_released.json").read_text())
+    assert montecarlo.assess(sample, 1.32, 27.0, data["shift"], data["shift"])["faults"] == []
+
+
+def test_trim_pick_is_the_trim_benches_search():
+    sample = corner()
+    tester = montecarlo.Tester(sample, {})
+    assert montecarlo.trim_code(sample, {}) == sample.pick() == 7
+    # the search simulates code 8, its prediction and a neighbour, not all 16 codes
+    trim_search = montecarlo.trim.search(tester)
+    assert trim_search[0] == 7 and tester.count < 16
+
+
+def test_yield_sees_the_crossed_corners():
+    fitted = w1_process()
+    quiet = {"drop": 0.0, "offset": 0.0, "ratio": 0.0}
+    # ss with fast passives: code 0 at 985.3 mV, above the window; ff with slow passives: code 15 at 899 mV
+    assert montecarlo.assess(fitted.corner(-3, -3, -3), 1.2, 27, quiet, quiet)["cause"] == "out of reach high"
+    assert montecarlo.assess(fitted.corner(3, 3, 3), 1.2, 27, quiet, quiet)["cause"] == "out of reach low"
+    assert montecarlo.assess(fitted.corner(0, 0, 0), 1.2, 27, quiet, quiet)["faults"] == []
+    # the trim's edge lies past 3 sigma: 20,000 draws reach it
+    rows = montecarlo.run(fitted, samples=20000, seed=7)
+    result = montecarlo.summary(rows)
+    assert result["first_cause"]["out of reach low"] + result["first_cause"]["out of reach high"] > 0
+    assert sum(result["codes"]) == 20000 and result["codes"][0] > 0 and result["codes"][15] > 0
+
+
 def test_yield_counts_and_seed():
-    models = {"typ": corner(), "slow": corner("slow", 0.46), "fast": corner("fast", 0.40)}
-    rows = montecarlo.run(models, samples=50, seed=7)
-    again = montecarlo.run(models, samples=50, seed=7)
+    fitted = process(lambda m, r, c: 0.425 * (1 + 0.02 * m + 0.01 * r))
+    rows = montecarlo.run(fitted, samples=50, seed=7)
+    again = montecarlo.run(fitted, samples=50, seed=7)
     assert [r["fall"] for r in rows] == [r["fall"] for r in again]
+    other = montecarlo.run(fitted, samples=50, seed=8)
+    assert [r["fall"] for r in rows] != [r["fall"] for r in other]
     result = montecarlo.summary(rows)
     assert result["all"]["samples"] == 50
+    assert result["all"]["failures"] == sum(result["first_cause"].values())
     assert 0 <= result["all"]["trip_yield"] <= 1
-    # a corner with no sigma cannot be drawn
-    models["typ"].sigma = {}
     with pytest.raises(ModelError):
-        montecarlo.run(models, samples=5)
+        montecarlo.summary([])

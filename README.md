@@ -8,19 +8,22 @@ trim pins set in steps of about 16 mV. It draws about 240 nA at 1.2 V, and about
 the brown-out comparison strobed (MODE = 1).
 
 A beta-multiplier current reference in weak inversion biases every block. The reference is a
-PMOS diode in moderate inversion, referred to VDD, whose drop (about 0.425 V) has nearly zero
-temperature coefficient with the beta multiplier's current; its sink mirrors a 40 um² copy of
-the bias, so that the mirror's offset does not dominate the trip spread. The comparator trips
-where VDD − VREF equals the supply's share across the top of an rhigh divider, so the falling
-trip is drop / (1 − r), with r the tap ratio that the trim code selects. HELD (GOOD itself in the
-always-on mode) shorts a bottom segment of the divider, which gives every code the same ratio of
-rising to falling trip; the string's compensation caps are sized with rhigh's own substrate
-capacitance, in both states. A current-starved cap_cmim timer with a Schmitt trigger delays the
-release. OK gates the whole decision path: it is high only when the supply is above about 0.6 V
-and the bias has reached 50 % of its regulated current (the design value of the bias-ok flag),
-and while it is low VREF is clamped to VSS. Every device is sized from EKV all-region theory on
-fitted n, Kp and Early voltage (`make sizing`). The reference and the comparator are drawn
-(`make layout`), and every whole-circuit row simulates their extracted netlists.
+PMOS diode in moderate inversion, referred to VDD, whose drop (about 0.43 V) has nearly zero
+temperature coefficient with the beta multiplier's current. Its sink copies the bias through six
+narrow NMOS stacks: their threshold moves further with the MOS corner than the wide NB diode's,
+so the sink draws less at ss and more at ff and cancels most of the diode's own corner shift,
+which leaves the 4-bit trim room at every combination of MOS corner and passives. The
+comparator, regenerative through a small switched feed, trips where VDD − VREF equals the
+supply's share across the top of an rhigh divider, so the falling trip is drop / (1 − r), with r
+the tap ratio that the trim code selects. HELD (GOOD itself in the always-on mode) shorts a
+bottom segment of the divider, which gives every code the same ratio of rising to falling trip;
+the string's compensation caps are sized with rhigh's own substrate capacitance, in both states.
+A current-starved cap_cmim timer with a Schmitt trigger delays the release. OK gates the whole
+decision path: it is high only when the supply is above about 0.6 V and the bias has reached
+50 % of its regulated current (the design value of the bias-ok flag), and while it is low VREF is
+clamped to VSS. Every device is sized from EKV all-region theory on fitted n, Kp and Early
+voltage (`make sizing`). The reference and the comparator are drawn (`make layout`), and every
+whole-circuit row simulates their extracted netlists.
 
 With MODE = 1 the brown-out comparison is strobed once the node is released. iw_osc, a
 nanopower relaxation oscillator from the bias, makes a window of about 73 us every 1 ms (typ);
@@ -185,9 +188,9 @@ the same clone (extracted netlists; both runs end in SIGNOFF PASS):
 
 | cell | DRC (kit's main and maximal decks) | LVS | area | wiring | row | typ | slow | fast |
 |---|---|---|---|---|---|---|---|---|
-| iw_vref | no violation | 28 devices, 7 ports match | 1339 um² | 67.2 fF | drop VDD − VREF, 380–475 mV | 426.1 mV | 463.2 mV | 399.4 mV |
-| iw_comparator | no violation | 23 devices, 8 ports match | 931 um² | 49.0 fF | input crossing at 45 mV/us to GOOD, ≤ 1.5 us | 0.63 us | 0.79 us | 0.47 us |
-| | | | | | EN falling to GOOD falling (90 %), ≥ 15 ns | 32.0 ns | 46.4 ns | 25.0 ns |
+| iw_vref | no violation | 41 devices, 7 ports match | 2926 um² | 116.1 fF | drop VDD − VREF, 380–475 mV | 428.5 mV | 435.6 mV | 440.2 mV |
+| iw_comparator | no violation | 27 devices, 8 ports match | 915 um² | 54.1 fF | input crossing at 45 mV/us to GOOD, ≤ 1.5 us | 0.81 us | 0.99 us | 0.67 us |
+| | | | | | EN falling to GOOD falling (90 %), ≥ 15 ns | 32.9 ns | 47.7 ns | 25.8 ns |
 
 The drop's limits are the drops that the 16 trim codes bring to a 0.95 V trip (376 to 480 mV by
 the divider's tap ratios), 4 to 5 mV inside them. The comparator's crossing limit is its share
@@ -201,8 +204,9 @@ or antenna rules on these cells, and no mismatch on their own benches.
 
 The input pair of iw_comparator (both series halves a side) is a common-centroid array with a
 dummy at each end, and its PMOS load (two parallel halves a side) is matched the same way. In
-iw_vref the reference diode's three units share one diffusion row between dummies, and the sink
-stands beside its cascode. Every dummy is in the schematic too, shorted. Each cell has a ptap row
+iw_vref the reference diode's two units share one diffusion row between dummies, and the sink's
+six stacks share one diffusion row between dummies, beside its cascode; the OK detector's
+pull-down is a stack of four wide units in the logic's row. Every dummy is in the schematic too, shorted. Each cell has a ptap row
 for its NMOS and a 1 um ntap strip in every well. The pictures are rendered from the built GDS by
 `layout/render.py`:
 
@@ -285,9 +289,9 @@ writes no second check of what its sign-off checks; the item stays open as `rule
 | cell | ports (in order) | job | design current at 1.2 V, typ |
 |---|---|---|---|
 | iw_ibias | VDD VSS NB PB BOK | beta multiplier (8:1 with a cascode on the ratio-8 side, 3.25 MΩ rhigh), NB and PB buffered outside the loop, start-up kick, bias-ok flag | 18 nA a unit: 36 nA core, 36 nA buffers, 5 nA cascode bias, 10 nA flag |
-| iw_vref | VDD VSS NB PB BOK VREF OK | PMOS-diode drop below VDD, cascoded sink from NB, OK detector on its own NB copy, VREF clamp; drawn | 45 nA |
+| iw_vref | VDD VSS NB PB BOK VREF OK | PMOS-diode drop below VDD, cascoded sink from NB in six narrow stacks that cancel most of the diode's corner shift, OK detector on its own NB copy, VREF clamp; drawn | 45 nA |
 | iw_divider | VDD VSS T0 T1 T2 T3 HYS EN VTAP | 20 MΩ rhigh string, 16 geometric taps, transmission-gate tree, HYS-switched segment, EN switch at the string's VSS end, compensation caps sized with rhigh's substrate capacitance | 60 nA while EN = 1 |
-| iw_comparator | VDD VSS INP INM NB PB EN GOOD | NMOS pair in moderate inversion, two stages, GOOD = 1 while INP > INM; EN = 0 cuts both stages and a weak pull-up holds GOOD at 0; drawn | 27 nA, 45 nA while GOOD = 0 |
+| iw_comparator | VDD VSS INP INM NB PB EN GOOD | NMOS pair in moderate inversion, two stages, GOOD = 1 while INP > INM; a 0.5 nA feed from PB into the first stage's output, switched by the second's, makes it regenerative with 1.3 to 2.6 mV of hysteresis; EN = 0 cuts both stages and a weak pull-up holds GOOD at 0; drawn | 27 nA, 45 nA while GOOD = 0 |
 | iw_timer | VDD VSS NB PB GOOD OK RST_N | 18 nA into 0.52 pF, Schmitt trigger, delayed DONE, RST_N = GOOD ∧ DONE ∧ OK (GOOD is HELD at the top) | 18 nA while timing, leakage after |
 | iw_osc | VDD VSS NB PB RUN CK | strobe oscillator: one charge current from PB steered into an off-phase ramp (2.02 pF) and a window ramp (0.16 pF), starved detectors biased from PB while RUN = 1, NAND latch; CK = 1 is the window | 3.8 nA running, 58 pA stopped |
 | iw_strobe | VDD VSS CK MODE RST_N GOOD EN HELD RUN | `rtl/iw_strobe.sv`, synthesised by the kit's stock flow to a latch, a flip-flop, six gates and a tie cell; `ip/iw_strobe.sp` is its netlist over the kit's standard cells | 1.0 nA leakage at typ (MODE = 0) |
@@ -295,8 +299,7 @@ writes no second check of what its sign-off checks; the item stays open as `rule
 
 BOK is a port added to the architecture's iw_ibias and iw_vref, because the reset must not
 depend on a ratio of two mirrors that holds at any current (design notes, "GOOD before the
-bias on a 10 us ramp"). PB reaches iw_comparator's port list but no device in it, and NB reaches
-iw_osc's but no device in it: hung on NB, the oscillator's sinks slowed the bias's start-up
+bias on a 10 us ramp"). NB reaches iw_osc's port list but no device in it: hung on NB, the oscillator's sinks slowed the bias's start-up
 (design notes, "Strobe oscillator: its sinks off NB").
 
 iw_strobe's logic, with strobing = MODE latched in reset ∧ RST_N:
