@@ -76,10 +76,13 @@ process: layout
 	  grep -v '^row,' build/process/$$corner/spec/values.csv; \
 	done
 
+# every configuration runs, so one failure does not hide another's verdict
 signoff: layout
-	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  signoff run $$config || exit 1; \
-	done
+	@failed=""; \
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 test: pytest signoff
 

@@ -622,3 +622,17 @@ wide channel, and the four failing samples rerun with it raise OK (drop 0.40 to 
   and H5 took a 21 um route (2.1 fF on O1 whenever the switch is on). The switch's gate now
   reaches O2 at xm5's drain from the east, and the stack sits under the channel: 0.81, 0.99 and
   0.67 us, with O1 at 2.73 fF of wiring and 0.31 fF to O2.
+
+## Start-up at ss, 1.32 V, 0 C: the bias overshoots
+The crossing ss_cold_high (ss, 1.32 V, 0 C, wcs passives) reads a start-up settle of 5.12 us
+against 5 us (core extracted, `.ci/run` on a clean clone of 879ac90). The drop is now inside its
+2 % band at 11.80 us, 4.98 us after the supply passed 0.9 V, so the reference's shorter diode
+did its part; the bias is last, within 10 % of its settled current only at 11.93 us. A probe of
+the same deck shows why: after the kick the loop runs up to about ten times its current (99 nA
+against 9.6 nA at 7 us) and relaxes with a time constant near 1 us (50, 23, 15, 12 and 10.5 nA
+at 8 to 12 us). A weaker kick does not help: with the coupling cap at 73 fF in place of 150 fF
+the loop starts later and still peaks at 71 nA (within 10 % at about 12.5 us), and with an
+8-unit kick stack it starts at 8 us and peaks at 72 nA at 9 us. Three attempts are on record
+for this row (the OK detector's own NB copy, the shorter reference diode, the weaker kick); it
+stays in `signoff/pending`. The fix belongs to iw_ibias's start-up (a kick whose current is
+clamped near the regulated one, or one ended before BK), to be done with W5.
