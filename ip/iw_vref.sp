@@ -1,14 +1,15 @@
 * mos-only threshold reference: a pmos diode near its zero-tc bias, referred to VDD, and its ok flag
 .subckt iw_vref VDD VSS NB PB BOK VREF OK
 
-* reference diode, two 0.7/10 units as one 0.7/20: IF 3.4, gm/ID 13 at 18 nA, near the zero-tc
-* bias with the beta-multiplier current. the channel's transit time sets a tail on VREF after
-* start-up that goes with L squared: 20 um settles 0.5 us sooner than the 30 um of 1/30 at ss 0 C
-xmra VREF VREF R1 VDD sg13_lv_pmos w=0.7u l=10u ng=1
-xmrb R1 VREF VDD VDD sg13_lv_pmos w=0.7u l=10u ng=1
+* reference diode, two 0.8/10 units as one 0.8/20: IF 3.0, gm/ID 14 at 18 nA, near the zero-tc
+* bias with the beta-multiplier current (0.7 um left the fast corner's trip 17 mV up at 70 C).
+* the channel's transit time sets a tail on VREF after start-up that goes with L squared: 20 um
+* settles 0.5 us sooner than the 30 um of 1/30 at ss 0 C
+xmra VREF VREF R1 VDD sg13_lv_pmos w=0.8u l=10u ng=1
+xmrb R1 VREF VDD VDD sg13_lv_pmos w=0.8u l=10u ng=1
 * dummies at the row ends
-xmdp1 VDD VDD VDD VDD sg13_lv_pmos w=0.7u l=10u ng=1
-xmdp2 VDD VDD VDD VDD sg13_lv_pmos w=0.7u l=10u ng=1
+xmdp1 VDD VDD VDD VDD sg13_lv_pmos w=0.8u l=10u ng=1
+xmdp2 VDD VDD VDD VDD sg13_lv_pmos w=0.8u l=10u ng=1
 
 * reference current, one unit from NB as six 0.3/18 stacks, cascoded. the narrow channel's
 * threshold moves further with the MOS corner than the 2 um NB diode's, so the sink draws less

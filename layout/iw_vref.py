@@ -12,10 +12,10 @@ import gdstk
 # its gates stacked in columns, so its nets stay off the analog tracks
 DEVICES = [
     # name   type  w     l     row  left     gate    right   abut  align
-    ("xmdp1", "p", 0.7, 10.0, "B", "VDD", "VDD", "VDD", False, None),
-    ("xmra", "p", 0.7, 10.0, "B", "VREF", "VREF", "R1", False, None),
-    ("xmrb", "p", 0.7, 10.0, "B", "R1", "VREF", "VDD", True, None),
-    ("xmdp2", "p", 0.7, 10.0, "B", "VDD", "VDD", "VDD", True, None),
+    ("xmdp1", "p", 0.8, 10.0, "B", "VDD", "VDD", "VDD", False, None),
+    ("xmra", "p", 0.8, 10.0, "B", "VREF", "VREF", "R1", False, None),
+    ("xmrb", "p", 0.8, 10.0, "B", "R1", "VREF", "VDD", True, None),
+    ("xmdp2", "p", 0.8, 10.0, "B", "VDD", "VDD", "VDD", True, None),
     # the NB copy's diode, moved off the sink's row: NO stays on the ch1 track
     ("xmqb", "n", 2.0, 10.0, "D", "VSS", "NO", "Q1", False, None),
     ("xmqa", "n", 2.0, 10.0, "D", "Q1", "NO", "NO", True, None),

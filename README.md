@@ -8,7 +8,7 @@ trim pins set in steps of about 16 mV. It draws about 240 nA at 1.2 V, and about
 the brown-out comparison strobed (MODE = 1).
 
 A beta-multiplier current reference in weak inversion biases every block. The reference is a
-PMOS diode in moderate inversion, referred to VDD, whose drop (about 0.43 V) has nearly zero
+PMOS diode in moderate inversion, referred to VDD, whose drop (about 0.42 V) has nearly zero
 temperature coefficient with the beta multiplier's current. Its sink copies the bias through six
 narrow NMOS stacks: their threshold moves further with the MOS corner than the wide NB diode's,
 so the sink draws less at ss and more at ff and cancels most of the diode's own corner shift,
@@ -188,7 +188,7 @@ the same clone (extracted netlists; both runs end in SIGNOFF PASS):
 
 | cell | DRC (kit's main and maximal decks) | LVS | area | wiring | row | typ | slow | fast |
 |---|---|---|---|---|---|---|---|---|
-| iw_vref | no violation | 41 devices, 7 ports match | 2926 um² | 116.1 fF | drop VDD − VREF, 380–475 mV | 428.5 mV | 435.6 mV | 440.2 mV |
+| iw_vref | no violation | 41 devices, 7 ports match | 2940 um² | 116.2 fF | drop VDD − VREF, 380–475 mV | 420.8 mV | 430.0 mV | 428.8 mV |
 | iw_comparator | no violation | 27 devices, 8 ports match | 915 um² | 54.1 fF | input crossing at 45 mV/us to GOOD, ≤ 1.5 us | 0.81 us | 0.99 us | 0.67 us |
 | | | | | | EN falling to GOOD falling (90 %), ≥ 15 ns | 32.9 ns | 47.7 ns | 25.8 ns |
 
@@ -331,11 +331,14 @@ of `rtl/iw_strobe.sv` (`flow/strobe_spice.py`); a test fails when either file is
 iw_strobe (both are also command benches of `signoff/por.toml`). `make layout` writes
 `build/gds/iw_vref.gds` and `build/gds/iw_comparator.gds` from the gdstk scripts in `layout/`,
 which take each device from the kit's KLayout PCells. `make mismatch` runs the untrimmed row on
-200 samples (seed 7), `make crossings` runs the shortest benches at the crossings of the ranges
-(`benches/crossings.toml`), `make model` fits the model at the three corners and runs its
-2,000-sample yield estimate (`build/model/yield.md`), and `make datasheet` runs the sign-off
-and the model and collects every figure into `doc/datasheet.md` and its curves
-(`doc/gen_datasheet.py`). These are too long for CI; their results are recorded here.
+200 samples (seed 7), `make crossings` runs the shortest benches at the six crossings of the
+ranges (`benches/crossings.toml`), `make process` runs the trim bench at the nine combinations
+of MOS corner and passives at 27 C (`benches/process.toml`) and prints the codes picked, `make
+model` fits the model over the MOS corner and the passives and runs its 2,000-sample yield
+estimate (`build/model/yield.md`), and `make datasheet` runs the sign-off and the model and
+collects every figure into `doc/datasheet.md` and its curves (`doc/gen_datasheet.py`). These are
+too long for CI; their results are recorded here. CI runs the crossings' project rows that came
+close (`signoff/crossings.toml`).
 
 The project needs ngspice (45) with the kit's OSDI models, the IHP SG13G2 kit under
 `$PDK_ROOT` with its standard cells, KLayout with the kit's PCell library, Magic and Netgen (for
@@ -359,10 +362,10 @@ because the string's compensation caps recharge at each window's start.
 | `ip/` | one subcircuit a block; `iw_divider.sp` is written by `gen_divider.py`, `iw_strobe.sp` by `flow/strobe_spice.py`, the others are hand-written |
 | `rtl/` | `iw_strobe.sv`, the strobed mode's logic |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and script for iw_strobe, and the SPICE writer |
-| `model/` | the trip model (`trip.py`), its measurements, the yield estimate, and `benches.toml` for `make model` |
+| `model/` | the trip model (`trip.py`), its measurements, the process interpolation (`process.py`), the yield estimate, and `benches.toml` for `make model` |
 | `layout/` | one gdstk script a drawn cell, and `render.py` for the pictures in `doc/` |
-| `benches/` | ngspice decks, the trim pick that they include (`trim_pick.inc`), the command benches (`trim.py`, `model.py`, `logic.py`), and the crossings configuration |
+| `benches/` | ngspice decks, the trim pick that they include (`trim_pick.inc`), the command benches (`trim.py`, `model.py`, `logic.py`), the crossings configuration for `make crossings`, and `process.toml` for `make process` |
 | `sizing/` | the EKV sizing tool and `devices.toml`, the choice of ID, IF and L for every device |
-| `signoff/` | `por.toml`, the locked limits `por.limits.toml`, `iw_vref.toml`, `iw_comparator.toml`, and `pending` |
+| `signoff/` | `por.toml`, the locked limits `por.limits.toml`, `iw_vref.toml`, `iw_comparator.toml`, `crossings.toml` (the crossings' project rows, run by CI), and `pending` |
 | `tests/` | pytest tests and the Icarus benches (`logic/`); `cases/` holds the inputs they write; `faults/` the planted faults |
 | `doc/` | the datasheet and its generator, the design notes, the design review record, and the pictures |

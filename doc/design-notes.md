@@ -636,3 +636,14 @@ the loop starts later and still peaks at 71 nA (within 10 % at about 12.5 us), a
 for this row (the OK detector's own NB copy, the shorter reference diode, the weaker kick); it
 stays in `signoff/pending`. The fix belongs to iw_ibias's start-up (a kick whose current is
 clamped near the regulated one, or one ended before BK), to be done with W5.
+
+## The fast corner's trip drift with the 0.7 um diode
+`.ci/run` on a clean clone of 3db328e read the trip at fast (ff, 70 C, bcs passives) 17.4 mV
+above its value at 27 C, against the ±15 mV of the drift row (it was 12.1 mV before the
+redesign); slow read −5.4 mV at 70 C. The drop's slope follows rhigh's corner: with fast passives
+the bias current is larger, the diode sits at a higher inversion coefficient and its slope is
+more positive, and with slow passives the reverse. A probe of the reference alone (DC, 1.2 V)
+gave the drop at 70 C minus 27 C as +7.0, +1.2 and −2.6 mV (ff bcs, tt, ss wcs) with the diode
+at 0.7/20, and +4.9, −0.6 and −4.1 mV at 0.8/20, which moves every corner's trip drift by about
+−4 mV at 70 C and leaves both ends inside the row. The diode is now 0.8/20 (IF 3.0): the drop
+at tt is 420.6 mV, the nine combinations span 1.185:1 and σ of the drop is 2.83 mV (40 samples).
