@@ -22,6 +22,7 @@ SWEEP_RATE = 0.25e-3 / 1e-6     # 0.25 mV/us: 0.15 mV of delay error at 0.6 us
 FALL_RATE = 0.25e-3 / 1e-6      # the whole circuit's slow segment, as brownout
 APPROACH = 5e-3 / 1e-6          # coarse approach, as the trim pick
 NEAR = 0.03                     # slow segment either side of the predicted trip
+EDGE_BACKOFF = 0.5e-3   # V, noise operating point inside the high state
 NOISE_LOW = 1.0                 # Hz, about a second of observation
 NOISE_HIGH = 1e8
 
@@ -210,7 +211,11 @@ class Bench:
             instance("xcb", "iw_comparator", dict(VDD="vb", VSS="0", INP="inp", INM="inm", NB="nbb", PB="pbb",
                                                   EN="vb", GOOD="goodb"), self.netlist),
             "vsb sb 0 0.95", "rsb sb vb 10",
-            f"vp inp 0 {level:.6g}", f"vm inm 0 dc {level + edge:.6g} ac 1"])
+            "* half a mV inside the high state, on the branch where GOOD is still high: with the",
+            "* comparator's hysteresis the edge itself is a fold of its dc curve, where the",
+            "* operating point is singular",
+            f"vp inp 0 {level:.6g}", f"vm inm 0 dc {level + edge - EDGE_BACKOFF:.6g} ac 1",
+            ".nodeset v(xcb.o2)=0 v(goodb)=0.95"])
         control = "\n".join([
             "op", "print v(oka) v(va) v(vref) v(nba) v(xcb.o1) v(goodb)",
             f"noise v(vref,vtap) vsa dec 20 {NOISE_LOW:g} {NOISE_HIGH:g}",
