@@ -190,9 +190,11 @@ signoff run named in the README's results table unless the row names another run
      - serious
      - The reference's sink is six narrow stacks (0.3/9) whose threshold moves further with
        the MOS corner than the NB diode's, so the sink's current takes out most of the diode's
-       corner shift; the diode is two 0.7/10 units. Three resistor-free bias loops and a
+       corner shift; the diode is two 0.8/10 units. Three resistor-free bias loops and a
        PTAT-cell reference were tried first and failed (design notes, "The reference's corner
-       spread"). The codes picked at the nine combinations at 27 C run from 2 to 13.
+       spread"). The nine combinations at 27 C now span 1.211:1 and pick codes 3 to 14; the
+       divider, still centred for a 0.425 V drop, is to be regenerated for the 0.421 V drop of
+       the final diode (``trim_centre`` in ``signoff/pending``).
      - rows trip_fall_passives and hysteresis_passives of ``signoff/crossings.toml`` (ss and
        ff with crossed passives, in CI); ``make process`` records the nine codes; ``make
        crossings``
@@ -216,6 +218,8 @@ signoff run named in the README's results table unless the row names another run
      - iw_comparator feeds O1 from a 0.5 nA PB stack through a switch that O2 turns on as it
        falls, so the output is regenerative, with 1.3 to 2.6 mV of hysteresis at the input.
        The slowramp bench counts GOOD's rising edges and times the release from the last.
+       The feed slows the falling edge: at slow the function bench's brown-outs assert at
+       0.7986 V against its 0.8 V (``por:spec:function`` in ``signoff/pending``).
      - row slow_ramp_good_edges (exactly one edge on the 100 ms ramp) and slow_ramp_release,
        every corner
    * - W4

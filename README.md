@@ -52,38 +52,43 @@ oscillator. OK, the timer and the reset driver stay on in both modes.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit d2a23a5 (2026-12-25), which ran `make layout`
+Figures from `.ci/run` on a clean clone of commit c3e7fbc (2026-12-26), which ran `make layout`
 and `signoff run` on each configuration, with iw_vref and iw_comparator extracted from their
 drawn layouts and iw_ibias, iw_divider, iw_timer, iw_osc and iw_strobe (the flow's synthesised
 netlist over the kit's standard cells) simulated as schematics with estimated wire loads
 between the cells; signoff's table calls such a run "schematic", because not every cell is
 drawn. The model's row compares the model with these transistors. The trim code is found at
-27 C for each process corner (codes 7, 3 and 12 at typ, slow and fast) and kept at the corner's
+27 C for each process corner (codes 9, 8 and 8 at typ, slow and fast) and kept at the corner's
 supply and temperature. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast
-(ff, 1.32 V, 70 C). All three configurations end in SIGNOFF PASS; the items still open are the
-project's own rows of `signoff/pending`, listed below.
+(ff, 1.32 V, 70 C). iw_vref and iw_comparator end in SIGNOFF PASS. por ended in **SIGNOFF FAIL**:
+the function row misses 2 of its 6 checks at slow, where both brown-outs assert RST_N at 0.7986 V
+against the bench's 0.8 V (1.51 us after the supply passes 0.95 V), since the regenerative
+comparator is slower to fall; that row is now in `signoff/pending`, and no `.ci/run` was made on
+the commit that lists it. crossings ended in SIGNOFF OPEN (the start-up row at ss_cold_high,
+pending).
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
-| falling trip after trim | 920–980 mV | 943.1 mV | 959.0 mV | 960.4 mV |
-| hysteresis | 60–140 mV | 77.0 mV | 81.7 mV | 75.4 mV |
-| reset hold, 10 us ramp, codes 0 / 15 | ≤ 10 % | 0.0082 / 0.0082 % | 7.3 / 7.3 % | 0.0045 / 0.0044 % |
-| reset hold, 1 ms ramp, codes 0 / 15 | ≤ 10 % | 0.00034 / 0.00034 % | 0.001 / 0.0011 % | 0.0028 / 0.0028 % |
-| release after 1.15 V, 10 us ramp, codes 0 / 15 | 5–50 us | 20.2 / 22.3 us | 35.0 / 38.0 us | 9.4 / 10.9 us |
-| assert at 0.1 V/us | ≤ 3 us | 1.12 us | 1.19 us | 0.82 us |
-| quiescent current at 1.2 V, MODE = 0 | ≤ 500 nA | 240.8 nA | – | 488.7 nA (project row iq_fast) |
-| untrimmed trip sigma, 30 samples, code 8 | ≤ 15 mV | 8.79 mV | – | – |
+| falling trip after trim | 920–980 mV | 957.1 mV | 963.1 mV | 955.5 mV |
+| hysteresis | 60–140 mV | 83.9 mV | 85.8 mV | 82.3 mV |
+| reset hold, 10 us ramp, worst of codes 0 and 15 | ≤ 10 % | 0.0081 % | 7.3 % | 0.0044 % |
+| reset hold, 1 ms ramp, worst of codes 0 and 15 | ≤ 10 % | 0.00034 % | 0.00094 % | 0.0028 % |
+| release after 1.15 V, 10 us ramp, latest of codes 0 and 15 | 5–50 us | 22.1 us | 36.7 us | 11.5 us |
+| assert at 0.1 V/us | ≤ 3 us | 1.27 us | 1.68 us | 0.85 us |
+| quiescent current at 1.2 V, MODE = 0 | ≤ 500 nA | 240.3 nA | – | 499.5 nA (project row iq_fast) |
+| untrimmed trip sigma, 30 samples, code 8 | ≤ 15 mV | 9.41 mV | – | – |
 | dips at 1.08 V, 150 mV / 100 ns at 1 MHz (stretch) | ≥ 10 % | 99.8 % | 99.7 % | 99.8 % |
-| trip drift at 0 / 70 C (stretch) | ±15 mV | +1.4 / -1.4 mV | +4.0 / -7.0 mV | -4.3 / +12.1 mV |
-| function, whole sequence, MODE = 0 | 0 misses | 0 | 0 | 0 |
-| start-up settle after 0.9 V, 10 us ramp | ≤ 5 us | 3.82 us | 4.45 us | 3.68 us |
+| trip drift at 0 / 70 C (stretch) | ±15 mV | +0.6 / -0.6 mV | +5.2 / -8.9 mV | -6.0 / +13.0 mV |
+| function, whole sequence, MODE = 0 | 0 misses | 0 | **2** (pending) | 0 |
+| start-up settle after 0.9 V, 10 us ramp | ≤ 5 us | 3.62 us | 4.74 us | 3.33 us |
 | start-up settle after 0.9 V, 1 ms ramp | ≤ 5 us | 0 us | 0 us | 0 us |
-| model against transistors, falling trip | ±10 mV | -1.39 mV | -1.00 mV | -1.71 mV |
+| model against transistors, falling trip | ±10 mV | -1.45 mV | -1.25 mV | -1.58 mV |
 | logic bench failures / reset test unknown outputs | 0 / 0 | 0 / 0 | – | – |
 | flow: route violations, setup / hold slack (slow and fast, 5 % derate) | 0, ≥ 0 ns | 0, 999.9 / 14.85 ns | – | – |
 | 100 ms ramp: reset hold until GOOD (project row) | ≤ 10 % | 0.00027 % | 5.8e-05 % | 0.0028 % |
-| 100 ms ramp: release after GOOD (project row) | 5–50 us | 17.4 us | 29.6 us | 8.8 us |
-| 100 ms ramp: GOOD against the static rising trip (project row) | ±5 mV | -1.1 mV | -1.4 mV | -0.8 mV |
+| 100 ms ramp: release after GOOD's last rising edge (project row) | 5–50 us | 17.6 us | 29.7 us | 8.8 us |
+| 100 ms ramp: GOOD against the static rising trip (project row) | ±5 mV | -1.0 mV | -1.5 mV | -0.8 mV |
+| 100 ms ramp: GOOD's rising edges through half the supply (project row) | exactly 1 | 1 | 1 | 1 |
 
 The start-up figure of 0 on the 1 ms ramp means that the bias and the drop were settled before
 the supply reached 0.9 V. On the 10 us ramp GOOD rises late rather than early, because the
@@ -96,14 +101,18 @@ RST_N at 30 mV at 0.40 V and below 1 mV from 0.42 V); the coupling through those
 likely cause and was not traced further. The always-on current at fast (ff, 70 C, 1.2 V)
 includes 32 nA of logic leakage.
 
-The untrimmed row's 30 samples read 8.79 mV. `make mismatch` (the same row on 200 samples, seed
-7, drawn core extracted) read σ = 8.93 mV on commit 5b4b6f8, before the strobed mode; it was not
-rerun on this design.
+The untrimmed row's 30 samples read 9.41 mV on c3e7fbc. `make mismatch` (the same row on 200
+samples, seed 7) was started on that circuit and stopped at 87 of 200 samples to leave the
+machine to CI and the model, so it was not rerun on this design; its last full run (σ = 8.93 mV)
+was on commit 5b4b6f8, before the reference's redesign.
 
 ### The strobed brown-out mode
 
 Project rows of `signoff/por.toml` on the same run, whole circuit with MODE = 1 (strobe bench)
 and iw_osc biased by iw_ibias (iw_osc bench); schematic, with the drawn core extracted.
+
+The table below is from the CI run of d2a23a5, before this issue's changes to the reference and
+the comparator; the same rows from the run of c3e7fbc (all met) are in `doc/datasheet.md`.
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -151,21 +160,32 @@ The model (`model/`) writes the falling trip as (drop(T, V) − offset(T)) / (1 
 rising trip with the ratio of the string with its hysteresis segment in, the drop's temperature
 curve fitted at 0, 27 and 70 C, and the comparator's edges. Its command bench `model` fits it at
 each corner from block runs in the same run and simulates the whole circuit at the code that the
-model picks: the model's falling trip lies 1.39, 1.00 and 1.71 mV below the transistors' (typ,
-slow, fast; row model_trip, ±10 mV). The trip's noise is an estimate from `.noise` of the
-reference, the tap and the comparator, integrated over the comparator's first-stage bandwidth:
-0.6 to 1.0 mV rms on the supply.
+model picks: the model's falling trip lies 1.45, 1.25 and 1.58 mV below the transistors' (typ,
+slow, fast; row model_trip, ±10 mV; CI run of c3e7fbc). The trip's noise is an estimate from `.noise` of the
+reference, the tap and the comparator, integrated over the comparator's first-stage bandwidth,
+with the comparator held half a mV inside its high state: 0.6 to 2.7 mV rms on the supply over
+the nine process combinations of `make model`.
 
 `make model` (`python3 -m model fit-and-yield --config model/benches.toml --jobs 2`, seed 7) fits
-the model at the three corners, takes the mismatch σ from 100 block samples (drop 2.64 mV,
-comparator offset 2.40 mV, tap ratio 470 ppm) and draws 2,000 samples over process (tt, ss and ff
-with their passives), supply 1.08 to 1.32 V, temperature 0 to 70 C, mismatch and noise. Every
-sample's trip after trim lies inside 0.95 V ± 30 mV (934.2 to 968.8 mV), its hysteresis inside
-60 to 140 mV, and its rising trip below its supply: 0 failures in 2,000. Untrimmed at code 8
-(typ, 27 C, mismatch alone) the model reads σ = 7.98 mV. The model draws no crossing of passives
-against transistors; on transistors those crossings put the trim out of reach (below). These
-figures are from `make datasheet` on a clean clone of d2a23a5 (its `make model` step took 483 s);
-the same command in the working tree gave identical figures.
+the model from block runs at the nine combinations of MOS corner and passives and at two more
+with cap_cmim alone, and draws 2,000 samples. The process is three N(0,1) variables, the MOS
+corner and rhigh's and cap_cmim's sheet values, each with the kit's corner at ±3σ; every fitted
+figure is interpolated through the runs (quadratic in each variable, with the cross terms).
+Each sample also draws a supply in 1.08 to 1.32 V, a temperature in 0 to 70 C, noise, and the
+mismatch of its own MOS corner: 100 block samples at each of ss, tt and ff give σ of the drop
+2.39, 2.63 and 2.90 mV, of the comparator's edge 2.97, 2.61 and 2.17 mV and of the tap
+ratio 437 ppm at tt, with 0, 0 and 0 samples whose reference was not in regulation. Each
+sample's code is picked on its own trips at 27 C by the trim bench's own search, so a sample
+that no code brings inside 0.95 V ± 30 mV, or whose rising trip lies above its supply, fails.
+On the circuit of commit c3e7fbc: 0 failing samples in 2,000 (100.00 % pass; by first cause:
+none), trips after trim from 936.4 to 962.2 mV, codes 4 to 14 picked. Untrimmed at code 8
+(tt, 27 C, mismatch alone) the model reads σ = 8.26 mV. The fitted figures, the failures
+by cause and by process region, and the picked codes are in `build/model/yield.md`;
+`tests/test_model.py` holds a sample outside the trim's reach and one never released, and
+requires both to count as failures.
+The trim's reach now ends 5.70σ of the process from its centre (3.29σ on the circuit of
+21baace, which the previous three-point draw could not see: review W2). `make model` took
+3451 s of wall time for 344 ngspice runs, two at a time, on a machine shared with CI.
 
 ### The datasheet
 
@@ -214,50 +234,62 @@ for its NMOS and a 1 um ntap strip in every well. The pictures are rendered from
 
 ![iw_comparator](doc/iw_comparator.png)
 
+### The trim over process
+
+`make process` runs the trim bench at 27 C at the nine combinations of MOS corner and passives
+(rhigh and cap_cmim at the same corner), with the drawn core extracted, on commit 79861b5. The
+falling trip at code 0 and the code picked, in mV:
+
+| MOS corner | rhigh and cap wcs | typical | bcs |
+|---|---|---|---|
+| ss | 839.0 (code 8) | 866.1 (6) | 905.0 (3) |
+| tt | 795.4 (11) | 825.0 (9) | 867.0 (6) |
+| ff | 747.3 (14) | 779.7 (12) | 825.5 (8) |
+
+Every combination picks a code whose trip lies inside 0.95 V ± 30 mV (942.5 to 957.8 mV). The nine
+span 1.211:1 against the trim's 1.281:1; before the reference's sink was made narrow they spanned
+1.375:1 (design review W1). The codes run from 3 to 14 rather than the aimed 2 to 13, because the
+divider is still centred for a drop of 0.425 V (`trim_centre` in `signoff/pending`).
+
 ### Crossings of the ranges
 
 `make crossings` ran the shortest bench of each block once at the crossings that the
-specification's ranges allow, with the drawn core extracted, on a clean clone of commit 5b4b6f8
-(with the layout scripts' temp-folder change of the next commit, which draws the same cells).
-Each corner keeps the trim code found at 27 C for its process and passives. The trim, ramp and
-reset rows sweep their own supply, so at those rows ff_hot_low equals fast and ss_cold_high
-equals slow.
+specification's ranges allow, with the drawn core extracted, on the circuit of commit c3e7fbc
+(the run began on 79861b5, which differs only in the model bench). Each corner keeps the trim
+code found at 27 C for its process and passives. The trim, ramp and reset rows sweep their own
+supply, so at those rows ff_hot_low equals fast and ss_cold_high equals slow.
 
-| crossing | process, supply, temp, passives | start-up ≤ 5 us | trip after trim 920–980 mV (code) | hysteresis | assert ≤ 3 us | release 5–50 us | iq (recorded) |
-|---|---|---|---|---|---|---|---|
-| ss_hot | ss, 1.08 V, 70 C, wcs | 4.31 us | 947.8 mV (3) | 78.4 mV | 1.17 us | 23.3 / 25.6 us | 225 nA |
-| ff_cold | ff, 1.32 V, 0 C, bcs | 3.85 us | 943.9 mV (12) | 75.6 mV | 0.93 us | 14.8 / 16.4 us | 304 nA |
-| ff_hot_low | ff, 1.08 V, 70 C, bcs | 2.21 us | 960.2 mV (12) | 75.3 mV | 0.81 us | 9.3 / 10.9 us | 458 nA |
-| ss_cold_high | ss, 1.32 V, 0 C, wcs | **5.09 us** | 958.9 mV (3) | 81.6 mV | 1.34 us | 35.5 / 38.2 us | 157 nA |
-| ss_fastpass | ss, 1.08 V, 0 C, res and cap bcs | 3.53 us | 979.5 mV (0) | 79.9 mV | 0.93 us | **code 15 never released** | 266 nA |
-| ff_slowpass | ff, 1.32 V, 70 C, res and cap wcs | 4.38 us | **897.2 mV (15)** | 73.4 mV | 1.28 us | 19.3 / 21.0 us | 293 nA |
+| crossing | process, supply, temp, passives | start-up ≤ 5 us | trip after trim 920–980 mV (code) | hysteresis | assert ≤ 3 us | release 5–50 us, codes 0 / 15 | iq (recorded) | iw_osc window ≥ 30 us |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | ss, 1.08 V, 70 C, wcs | 4.70 us | 948.9 mV (8) | 83.2 mV | 1.50 us | 22.1 / 24.4 us | 221 nA | **no result** |
+| ff_cold | ff, 1.32 V, 0 C, bcs | 3.43 us | 936.5 mV (8) | 84.6 mV | 0.94 us | 14.9 / 17.0 us | 316 nA | 58.5 us |
+| ff_hot_low | ff, 1.08 V, 70 C, bcs | 1.97 us | 955.5 mV (8) | 82.3 mV | 0.86 us | 9.6 / 11.5 us | 500 nA | 36.7 us |
+| ss_cold_high | ss, 1.32 V, 0 C, wcs | **5.06 us** | 963.1 mV (8) | 85.8 mV | 1.88 us | 34.0 / 36.7 us | 153 nA | 125.8 us |
+| ss_fastpass | ss, 1.08 V, 0 C, res and cap bcs | 3.75 us | 946.3 mV (3) | 81.4 mV | 1.17 us | 17.0 / 19.0 us | 260 nA | 49.2 us |
+| ff_slowpass | ff, 1.32 V, 70 C, res and cap wcs | 3.87 us | 942.1 mV (14) | 83.4 mV | 1.29 us | 19.4 / 21.5 us | 331 nA | 87.3 us |
 
-These crossings ran before the strobed mode was added (the EN switch in the divider, the
-comparator's pull-up, iw_osc and iw_strobe in the top) and were not rerun on this design.
-iw_osc's own bench ran at all six crossings on a private copy of the crossings configuration
-(schematic, before its sinks moved off NB): period 490 to 1714 us, window 35.9 us (ff, 70 C,
-1.08 V) to 127 us (ss, 0 C, 1.32 V), period over window 13.3 to 13.7, 1.6 to 10.0 nA; all six met
-the window's 30 us. `make crossings` now includes that bench.
-
-Reset was held on the 10 us ramp at every crossing (at most 3.33 %). Three cases miss and stand
-in `signoff/pending`. At ss_cold_high the reference's drop enters its 2 % band 5.09 us after the
-supply passes 0.9 V, 0.09 us late, after the bias itself at 4.67 us. With passives against
-transistors the trim runs out of reach: the bias current follows rhigh's corner, and the drop
-with it, so the untrimmed trip at code 8 spans 1.385:1 over these two crossings against the trim's
-1.28:1. At ff with slow passives code 15 trips at 902 mV at 27 C, and at ss with fast passives
-code 0 trips at 985 mV at 27 C and code 15's rising trip (1.352 V) lies above the 1.32 V supply,
-so the ramp bench's code-15 release never comes. The crossings run found two more faults that
-are mended: the start-up row missed at 1.32 V (5.41 and 5.46 us, schematic) while the OK detector hung on NB,
-and the divider's compensation left out rhigh's substrate capacitance (design notes).
+The trip after trim is met at all six crossings, and so is the release at both ends of the
+trim at ss_fastpass, where code 15 was never released before the reference's sink was redrawn.
+Reset was held on the 10 us ramp at every crossing (at most 7.36 %, at ss_fastpass; review W4 is
+about that peak). Two cases stand in `signoff/pending`. At ss_cold_high the bias reaches 10 % of
+its settled current 5.06 us after the supply passes 0.9 V, because its loop overshoots after the
+kick (design notes, "Start-up at ss, 1.32 V, 0 C"); CI runs that row (`signoff/crossings.toml`).
+At ss_hot the oscillator bench stopped at 1.07 ms with "timestep too small" on the bias node
+NREF, so the window has no figure there; iw_osc and iw_ibias did not change in this issue, and
+the cause was not traced. The period over window read 13.34 to 13.74 at the other five.
 
 ### The whole of CI
 
-`.ci/run` on a clean clone of commit d2a23a5, with the shared folder beside it and an empty HOME,
-on 8 cores, took 1690 s of wall time (28 min): pytest (94 tests passed), `make layout`, then
-`signoff run` on iw_comparator and iw_vref (both SIGNOFF PASS, each with its layout fault caught)
-and on por (SIGNOFF PASS: 37 rows met; the planted faults in the timer, in the divider's
-hysteresis segment and in iw_strobe's RTL caught). The strobe bench at slow (about 19 min) sets
-the run's length.
+`.ci/run` on a clean clone of commit c3e7fbc, with the shared folder beside it and an empty HOME,
+on 8 cores shared with `make model`, `make crossings` and part of `make mismatch`, took 61 min of
+wall time and 174 CPU-minutes (the shell's `time`; the script stopped before printing its own
+wall time, because `make test` failed): pytest (103 tests passed), `make layout`, then
+`signoff run` on crossings (SIGNOFF OPEN: the start-up row at ss_cold_high, pending), iw_comparator
+and iw_vref (both SIGNOFF PASS, each with its layout fault caught) and por (SIGNOFF FAIL: 37 of
+38 rows met, the function row missed at slow; the planted faults in the timer, in the divider's
+hysteresis segment and in iw_strobe's RTL caught). The function row is now listed in
+`signoff/pending`; CI was not rerun on the commit that lists it. The strobe bench at slow sets the
+run's length.
 
 The planted faults, each a patch that signoff applies to a copy:
 

@@ -13,9 +13,9 @@ reference and the comparator extracted from their drawn layouts and the other ce
 schematics with estimated wire loads; the sign-off's own table calls this schematic),
 **extracted** (a drawn cell alone), **schematic**, **logic and flow**, or **model**. The runs:
 `make layout && signoff run
-signoff/por.toml` (signoff 1.6c, verdict PASS),
+signoff/por.toml` (signoff 1.6c, verdict FAIL),
 `signoff run signoff/iw_vref.toml` and `signoff/iw_comparator.toml`, and `make model`, on commit
-d2a23a5, collected 2026-12-25.
+c3e7fbc, collected 2026-12-26.
 
 ## Pins
 
@@ -46,39 +46,40 @@ with an 'at' point (ramp time, temperature) have a line each.
 
 | row | limit | unit | least | typ | greatest | from | state |
 |---|---|---|---|---|---|---|---|
-| trip_fall | 920 to 980 | mV | 943 | 943 | 960 | core extracted | met |
-| hysteresis | 60 to 140 | mV | 75.4 | 77 | 81.7 | core extracted | met |
-| reset_hold, tramp=10u | ≤ 10 | % | 0.00436 | 0.00821 | 7.29 | core extracted | met |
-| reset_hold, tramp=1m | ≤ 10 | % | 0.000344 | 0.000344 | 0.00283 | core extracted | met |
-| release, tramp=10u | 5 to 50 | us | 10.9 | 22.3 | 38 | core extracted | met |
-| assert | ≤ 3 | us | 0.819 | 1.12 | 1.19 | core extracted | met |
-| iq | ≤ 500 | nA | 241 | 241 | 241 | core extracted | met |
-| untrimmed_spread, sigma of 30 samples | ≤ 15 | mV | 8.79 | 8.79 | 8.79 | core extracted | met |
+| trip_fall | 920 to 980 | mV | 955 | 957 | 963 | core extracted | met |
+| hysteresis | 60 to 140 | mV | 82.3 | 83.8 | 85.8 | core extracted | met |
+| reset_hold, tramp=10u | ≤ 10 | % | 0.00438 | 0.00812 | 7.29 | core extracted | met |
+| reset_hold, tramp=1m | ≤ 10 | % | 0.000342 | 0.000342 | 0.00282 | core extracted | met |
+| release, tramp=10u | 5 to 50 | us | 11.5 | 22.1 | 36.7 | core extracted | met |
+| assert | ≤ 3 | us | 0.846 | 1.27 | 1.68 | core extracted | met |
+| iq | ≤ 500 | nA | 240 | 240 | 240 | core extracted | met |
+| untrimmed_spread, sigma of 30 samples | ≤ 15 | mV | 9.41 | 9.41 | 9.41 | core extracted | met |
 | dips | ≥ 10 | % | 99.7 | 99.8 | 99.8 | core extracted | met (stretch) |
-| trip_drift, temp=0 | -15 to 15 | mV | -4.26 | 1.38 | 3.99 | core extracted | met (stretch) |
-| trip_drift, temp=70 | -15 to 15 | mV | -7 | -1.45 | 12.1 | core extracted | met (stretch) |
+| trip_drift, temp=0 | -15 to 15 | mV | -5.98 | 0.6 | 5.23 | core extracted | met (stretch) |
+| trip_drift, temp=70 | -15 to 15 | mV | -8.92 | -0.64 | 13 | core extracted | met (stretch) |
 | function_typ | ≤ 0 |  | 0 | 0 | 0 | core extracted | met |
-| function | ≤ 0 |  | 0 | 0 | 0 | core extracted | met |
-| startup, tramp=10u | ≤ 5 | us | 3.68 | 3.82 | 4.45 | core extracted | met |
+| function | ≤ 0 |  | 0 | 0 | 2 | core extracted | missed, pending |
+| startup, tramp=10u | ≤ 5 | us | 3.33 | 3.62 | 4.74 | core extracted | met |
 | startup, tramp=1m | ≤ 5 | us | 0 | 0 | 0 | core extracted | met |
-| model_trip | -10 to 10 | mV | -1.71 | -1.39 | -1 | core extracted | met |
+| model_trip | -10 to 10 | mV | -1.58 | -1.45 | -1.25 | core extracted | met |
 | logic_bench | ≤ 0 |  | 0 | 0 | 0 | logic and flow | met |
 | logic_reset | ≤ 0 |  | 0 | 0 | 0 | logic and flow | met |
 | flow_route | ≤ 0 |  | 0 | 0 | 0 | logic and flow | met |
 | flow_setup | ≥ 0 | ns | 1.00e+03 | 1.00e+03 | 1.00e+03 | logic and flow | met |
 | flow_hold | ≥ 0 | ns | 14.9 | 14.9 | 14.9 | logic and flow | met |
 | slow_ramp_hold | ≤ 10 | % | 5.83e-05 | 0.000268 | 0.00282 | core extracted | met |
-| slow_ramp_release | 5 to 50 | us | 8.77 | 17.4 | 29.6 | core extracted | met |
-| slow_ramp_good | -5 to 5 | mV | -1.44 | -1.06 | -0.784 | core extracted | met |
-| iq_fast | ≤ 500 | nA | 489 | – | 489 | core extracted | met |
-| strobe_release | 5 to 50 | us | 10.4 | 19.2 | 30 | core extracted | met |
+| slow_ramp_release | 5 to 50 | us | 8.76 | 17.6 | 29.7 | core extracted | met |
+| slow_ramp_good_edges | 1 to 1 |  | 1 | 1 | 1 | core extracted | met |
+| slow_ramp_good | -5 to 5 | mV | -1.5 | -1.04 | -0.849 | core extracted | met |
+| iq_fast | ≤ 500 | nA | 500 | – | 500 | core extracted | met |
+| strobe_release | 5 to 50 | us | 18.4 | 19.2 | 30 | core extracted | met |
 | strobe_release_edges | 1 to 1 |  | 1 | 1 | 1 | core extracted | met |
 | strobe_hold_first | ≥ 90 | % | 100 | 100 | 100 | core extracted | met |
 | strobe_hold_later | ≥ 90 | % | 100 | 100 | 100 | core extracted | met |
 | strobe_sag_latency | ≤ 1 |  | 0.183 | 0.183 | 0.504 | core extracted | met |
-| strobe_parked | ≤ 10 | % | 1.59e-06 | 5.08e-06 | 0.000145 | core extracted | met |
-| strobe_return | ≤ 10 | % | 0.000123 | 0.000123 | 0.00082 | core extracted | met |
-| strobe_iq | ≤ 500 | nA | 101 | 169 | 417 | core extracted | met |
+| strobe_parked | ≤ 10 | % | 1.59e-06 | 5.06e-06 | 0.000145 | core extracted | met |
+| strobe_return | ≤ 10 | % | 0.000124 | 0.000124 | 0.00082 | core extracted | met |
+| strobe_iq | ≤ 500 | nA | 96.7 | 169 | 428 | core extracted | met |
 | osc_window | ≥ 30 | us | 43 | 73.3 | 104 | schematic | met |
 | osc_window_slow | ≥ 65 | us | 104 | – | 104 | schematic | met |
 | osc_period | 400 to 2500 | us | 589 | 996 | 1394 | schematic | met |
@@ -93,9 +94,9 @@ The drawn cells' own rows (extracted):
 
 | cell | row | typ | slow | fast | unit |
 |---|---|---|---|---|---|
-| iw_vref | drop | 426 | 463 | 399 | mV |
-| iw_comparator | crossing_delay | 0.63 | 0.792 | 0.466 | us |
-| iw_comparator | off_delay | 32 | 46.4 | 24.9 | ns |
+| iw_vref | drop | 421 | 430 | 429 | mV |
+| iw_comparator | crossing_delay | 0.813 | 0.99 | 0.67 | us |
+| iw_comparator | off_delay | 32.9 | 47.7 | 25.8 | ns |
 
 ## Strobed brown-out mode
 
@@ -107,39 +108,39 @@ iw_ibias (iw_osc bench); each at the corner's own supply and temperature unless 
 | period (us) | 996 | 1395 | 589 | core extracted |
 | window (us) | 73.3 | 104 | 43.1 | core extracted |
 | latency of a 1 mV/us sag from 0.98 V (us) | 196 | 743 | 319 | core extracted |
-| mean supply current over a period, MODE = 1 (nA) | 169 | 101 | 417 | core extracted |
+| mean supply current over a period, MODE = 1 (nA) | 169 | 96.7 | 428 | core extracted |
 | logic leakage, MODE = 0, released (nA) | 1.05 | 0.0809 | 32.2 | schematic |
 | logic leakage, MODE = 1, off phase (nA) | 1.31 | 0.0867 | 45.7 | schematic |
 | iw_osc running (nA) | 3.77 | 1.81 | 11.9 | schematic |
 | iw_osc stopped (pA) | 57.6 | 13.2 | 1923 | schematic |
 
-The always-on current at 1.2 V, MODE = 0, logic leakage included (iq bench, core extracted): typ 241 nA / fast 489 nA.
+The always-on current at 1.2 V, MODE = 0, logic leakage included (iq bench, core extracted): typ 240 nA / fast 500 nA.
 The strobed latency is at most one period plus one window; the always-on assert row is the
 MODE = 0 figure.
 
 ## Trim
 
-Falling trip at 27 C for every code, from the model fitted at each corner; the codes that the
+Falling trip at 27 C for every code, from the model at each corner's own process point; the codes that the
 trim bench measured on transistors are in brackets.
 
 | code | typ | slow | fast |
 |---|---|---|---|
-| 0 | 841.3 (840.1) | 910.8 (908.7) | 778.3 (777.9) |
-| 1 | 855.2 | 925.8 | 791.2 |
-| 2 | 869.3 | 941.1 | 804.3 |
-| 3 | 883.7 | **956.7** | 817.6 |
-| 4 | 898.4 | 972.6 | 831.2 |
-| 5 | 913.3 | 988.7 | 845.0 |
-| 6 | 928.4 | 1005.0 | 859.0 |
-| 7 | **943.8** | 1021.7 | 873.3 |
-| 8 | 959.4 | 1038.6 | 887.8 |
-| 9 | 975.4 | 1055.8 | 902.5 |
-| 10 | 991.5 | 1073.3 | 917.5 |
-| 11 | 1008.0 | 1091.1 | 932.8 |
-| 12 | 1024.7 | 1109.2 | **948.3** |
-| 13 | 1041.7 | 1127.6 | 964.0 |
-| 14 | 1059.0 | 1146.3 | 980.0 |
-| 15 | 1076.6 (1076.1) | 1165.3 (1164.1) | 996.3 (996.3) |
+| 0 | 826.5 (825.0) | 842.0 (839.0) | 826.2 (825.5) |
+| 1 | 840.2 | 855.9 | 839.9 |
+| 2 | 854.1 | 870.0 | 853.9 |
+| 3 | 868.2 | 884.4 | 868.1 |
+| 4 | 882.6 | 899.0 | 882.5 |
+| 5 | 897.2 | 913.8 | 897.2 |
+| 6 | 912.1 | 928.9 | 912.2 |
+| 7 | 927.2 | 944.3 | 927.3 |
+| 8 | 942.5 | **959.9** | **942.8** |
+| 9 | **958.2** | 975.8 | 958.5 |
+| 10 | 974.0 | 991.9 | 974.5 |
+| 11 | 990.2 | 1008.3 | 990.7 |
+| 12 | 1006.6 | 1025.0 | 1007.2 |
+| 13 | 1023.3 | 1042.0 | 1024.0 |
+| 14 | 1040.3 | 1059.2 | 1041.1 |
+| 15 | 1057.5 (1056.6) | 1076.7 (1074.9) | 1058.5 (1058.0) |
 
 Bold: the code picked at 27 C. Values in mV.
 
@@ -152,14 +153,16 @@ falling trip against the transistors' at the same code (model bench):
 
 | corner | code | model (mV) | transistors (mV) | difference (mV) |
 |---|---|---|---|---|
-| typ | 7 | 943.8 | 945.2 | -1.39 |
-| slow | 3 | 961.2 | 962.2 | -1.00 |
-| fast | 12 | 959.8 | 961.5 | -1.71 |
+| typ | 8 | 942.5 | 944.0 | -1.45 |
+| slow | 7 | 949.8 | 951.1 | -1.25 |
+| fast | 8 | 955.2 | 956.8 | -1.58 |
 
 Yield estimate on the model, `python3 -m model fit-and-yield --config model/benches.toml --jobs 2` (2000 samples, seed
-7, 100 mismatch samples at typ): trip after trim within
-0.95 V ± 30 mV 100.00 %, hysteresis 60–140 mV 100.00 %, rising trip below the drawn supply 100.00 %, trips after trim from 934.2 to 968.8 mV, 0 failing samples. Untrimmed (code 8, typ,
-27 C, mismatch alone): sigma 7.98 mV.
+7; process as three continuous variables, the MOS corner and rhigh's and
+cap_cmim's sheet values, each with the kit's corner at 3 sigma; each MOS corner's own
+mismatch from 100 samples at ss, tt and ff): trip after trim within
+0.95 V ± 30 mV 100.00 %, hysteresis 60–140 mV 100.00 %, rising trip below the drawn supply 100.00 %, trips after trim from 936.4 to 962.2 mV, 0 failing samples (by first cause: none). Untrimmed (code 8, typ,
+27 C, mismatch alone): sigma 8.26 mV.
 
 ## Curves
 

@@ -647,3 +647,21 @@ gave the drop at 70 C minus 27 C as +7.0, +1.2 and −2.6 mV (ff bcs, tt, ss wcs
 at 0.7/20, and +4.9, −0.6 and −4.1 mV at 0.8/20, which moves every corner's trip drift by about
 −4 mV at 70 C and leaves both ends inside the row. The diode is now 0.8/20 (IF 3.0): the drop
 at tt is 420.6 mV, the nine combinations span 1.185:1 and σ of the drop is 2.83 mV (40 samples).
+
+## The model's noise run at a fold of the comparator's curve
+The model bench holds a second comparator at its falling edge for `.noise`. With the new
+hysteresis that edge is a fold of the comparator's DC curve, where the operating point is
+singular: at tt with fast cap_cmim alone ngspice stopped on "singular matrix" in the bias and
+`make model` failed. The noise run now sits half a mV inside the high state (EDGE_BACKOFF), with a
+nodeset on that branch; the comparator's noise at tt reads 681 uV against 822 uV at the fold,
+since the gain there is finite.
+
+## The regenerative comparator and the assert at slow
+`.ci/run` on a clean clone of c3e7fbc met 37 of por's 38 rows; the function row missed 2 of its
+6 checks at slow. Both brown-outs of that bench fall at 0.1 V/us and require RST_N low before the
+supply reaches 0.8 V; RST_N fell at 0.7986 V, 1.51 us after the supply passed 0.95 V (the assert
+row, with its own 3 us limit, read 1.68 us at slow against 1.19 us before). The cause is the
+hysteresis feed: while GOOD is high it holds O1 higher, so O1 has further to fall when the input
+crosses, and the drawn comparator's crossing delay at slow rose from 0.79 to 0.99 us. Not yet
+mended; the row is in `signoff/pending`. The candidates are a smaller feed (the hysteresis has
+room down to about 1 mV) or a feed cut as soon as O1 starts to fall.
