@@ -62,8 +62,8 @@ drawn. The model's row compares the model with these transistors. The trim code 
 supply and temperature. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast
 (ff, 1.32 V, 70 C). iw_vref and iw_comparator end in SIGNOFF PASS. por ended in **SIGNOFF FAIL**:
 the function row misses 2 of its 6 checks at slow, where both brown-outs assert RST_N at 0.7986 V
-against the bench's 0.8 V (1.51 us after the supply passes 0.95 V), since the regenerative
-comparator is slower to fall; that row is now in `signoff/pending`, and no `.ci/run` was made on
+against the bench's 0.8 V (1.51 us after the supply passes 0.95 V), most likely because the
+regenerative comparator is slower to fall (not isolated by a run); that row is now in `signoff/pending`, and no `.ci/run` was made on
 the commit that lists it. crossings ended in SIGNOFF OPEN (the start-up row at ss_cold_high,
 pending).
 

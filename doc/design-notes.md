@@ -660,8 +660,9 @@ since the gain there is finite.
 `.ci/run` on a clean clone of c3e7fbc met 37 of por's 38 rows; the function row missed 2 of its
 6 checks at slow. Both brown-outs of that bench fall at 0.1 V/us and require RST_N low before the
 supply reaches 0.8 V; RST_N fell at 0.7986 V, 1.51 us after the supply passed 0.95 V (the assert
-row, with its own 3 us limit, read 1.68 us at slow against 1.19 us before). The cause is the
-hysteresis feed: while GOOD is high it holds O1 higher, so O1 has further to fall when the input
-crosses, and the drawn comparator's crossing delay at slow rose from 0.79 to 0.99 us. Not yet
+row, with its own 3 us limit, read 1.68 us at slow against 1.19 us before). The likely cause is
+the hysteresis feed: the drawn comparator's crossing delay at slow rose from 0.79 to 0.99 us with
+it, and while GOOD is high it holds O1 higher, so O1 has further to fall when the input crosses.
+No run isolated it (the function bench was not run with the feed removed). Not yet
 mended; the row is in `signoff/pending`. The candidates are a smaller feed (the hysteresis has
 room down to about 1 mV) or a feed cut as soon as O1 starts to fall.
