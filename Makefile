@@ -4,9 +4,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := trim untrimmed ramp brownout iq dips startup function slowramp strobe iw_osc model
 CELLS := iw_vref iw_comparator
 CROSSINGS := ss_hot ff_cold ff_hot_low ss_cold_high ss_fastpass ff_slowpass
+DIE ?= 100
+JOBS ?= 6
 PROCESS := tt_typ tt_wcs tt_bcs ss_typ ss_wcs ss_bcs ff_typ ff_wcs ff_bcs
 
-.PHONY: all deps sizing divider strobe logic flow sim test pytest signoff layout mismatch crossings process model datasheet clean
+.PHONY: all deps sizing divider strobe logic flow sim test pytest signoff layout mismatch crossings process statistics model datasheet clean
 
 all: sizing
 
@@ -76,6 +78,14 @@ process: layout
 	  grep -v '^row,' build/process/$$corner/spec/values.csv; \
 	done
 
+# DIE whole die from the kit's process statistics with mismatch, seeds 10001 on, one die a
+# worker, each trimmed at 27 C and kept at 0 and 70 C; the summary fails on a die with no result
+statistics: layout
+	@mkdir -p build
+	signoff sim benches/statistics.toml statistics --samples $(DIE) --seed 1 -j $(JOBS) \
+	  --out build/statistics > build/statistics.log 2>&1 || echo "signoff sim exit $$?, see build/statistics.log"
+	$(PYTHON) benches/statistical.py --summary build/statistics --expect $(DIE)
+
 # every configuration runs, so one failure does not hide another's verdict
 signoff: layout
 	@failed=""; \
@@ -87,9 +97,11 @@ signoff: layout
 test: pytest signoff
 
 # model fit over MOS corner x rhigh x cap_cmim, mismatch at ss, tt and ff, and the 2,000-sample
-# yield estimate: build/model/yield.md
+# yield estimate: build/model/yield.md. Its process spread comes from make statistics' fit;
+# STATISTICS= (empty) falls back to the kit's corners at 3 sigma
+STATISTICS ?= build/statistics/fit.json
 model: deps layout
-	$(PYTHON) -m model fit-and-yield --config model/benches.toml --jobs 2
+	$(PYTHON) -m model fit-and-yield --config model/benches.toml --jobs 2 $(if $(STATISTICS),--statistics $(STATISTICS))
 
 # the sign-off and the model run first, so that every figure comes from this tree
 datasheet: signoff model

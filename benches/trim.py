@@ -21,6 +21,7 @@ WIDE = (0.70, 1.45)     # window for a first or missed trip, any corner
 NEAR = 0.04             # half window around a predicted trip
 SPAN = 0.30             # rising window above the falling trip
 ERRORS = re.compile(r"error|timestep too small|aborted|singular matrix|fatal", re.I)
+NODES = ("v(vdd)", "v(xdut.good)")     # saved and written by every run
 
 
 class MeasureError(Exception):
@@ -115,10 +116,11 @@ def hysteresis_ramp(rise_low, rise_high, high, low):
     return points, {"rise": (t_start, t_rise), "fall": (t_high + HOLD, t_low)}
 
 
-def deck(code, points, temp, root, header, netlist):
+def deck(code, points, temp, root, header, netlist, nodes=NODES):
     pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
     pins = "\n".join(f"rt{bit} t{bit} {'vdd' if code >> bit & 1 else '0'} 1k" for bit in range(4))
     stop = points[-1][0]
+    saved = " ".join(nodes)
     return f"""* trim code {code}
 .include {header}
 .temp {temp}
@@ -133,28 +135,30 @@ cl rst_n 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(xdut.good)
+save {saved}
 tran 100n {stop:.6g} 0 100n
-wrdata wave.txt v(vdd) v(xdut.good)
+wrdata wave.txt {saved}
 .endc
 .end
 """
 
 
 class Runner:
-    def __init__(self, folder, root, header, netlist):
+    def __init__(self, folder, root, header, netlist, nodes=NODES):
         self.folder, self.root = Path(folder), root
-        self.header, self.netlist = header, netlist
+        self.header, self.netlist, self.nodes = header, netlist, tuple(nodes)
         self.count = 0
+        self.signals = None     # the last run's waveform
 
     def trips(self, code, temp, points, windows):
         self.count += 1
+        self.signals = None
         name = f"trim{self.count}_code{code}_t{temp}"
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         wave = folder / "wave.txt"
         wave.unlink(missing_ok=True)
-        (folder / "run.sp").write_text(deck(code, points, temp, self.root, self.header, self.netlist))
+        (folder / "run.sp").write_text(deck(code, points, temp, self.root, self.header, self.netlist, self.nodes))
         began = time.monotonic()
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                                 errors="replace")
@@ -165,7 +169,7 @@ class Runner:
         check_log(log)
         if f"TEMP = {temp:.6f}" not in log:
             raise MeasureError(f"{name} did not run at {temp} C")
-        signals = read_waveform(wave)
+        self.signals = signals = read_waveform(wave)
         found = {edge: trip(signals["time"], signals["v(vdd)"], signals["v(xdut.good)"], edge, *span)
                  for edge, span in windows.items()}
         seconds = time.monotonic() - began

@@ -133,10 +133,24 @@ def read_model(build):
         raise DatasheetError(f"missing yield estimate {path}: run make model first") from None
     except json.JSONDecodeError as error:
         raise DatasheetError(f"garbled yield estimate {path}: {error}") from None
-    for key in ("command", "samples", "seed", "summary", "untrimmed", "sigma", "failures"):
+    for key in ("command", "samples", "seed", "summary", "untrimmed", "sigma", "failures", "process"):
         if key not in result:
             raise DatasheetError(f"garbled yield estimate {path}: no {key}")
     return corners, result
+
+
+def process_source(yields):
+    """where the yield's process spread came from"""
+    process = yields["process"]
+    if not isinstance(process, dict) or process.get("source") not in ("statistics", "corners"):
+        raise DatasheetError("garbled yield estimate: no process source")
+    if process["source"] == "corners":
+        return "the kit's corners at 3 sigma (no statistics fit)"
+    try:
+        return (f"{process['die']} statistical die (m: mean {process['mean'][0]:+.2f}, sigma {process['sigma'][0]:.2f} "
+                f"on the corner axis) and the kit's sigmas of rhigh and cap_cmim")
+    except (KeyError, IndexError, TypeError, ValueError):
+        raise DatasheetError("garbled yield estimate: process spread") from None
 
 
 def number(value, digits=3):
@@ -410,7 +424,7 @@ def compose(build, out, source_commit):
     cause_text = ", ".join(f"{cause} {count}" for cause, count in causes.items() if count) or "none"
     lines += ["", f"Yield estimate on the model, `{yields['command']}` ({yields['samples']} samples, seed",
               f"{yields['seed']}; process as three continuous variables, the MOS corner and rhigh's and",
-              f"cap_cmim's sheet values, each with the kit's corner at 3 sigma; each MOS corner's own",
+              f"cap_cmim's sheet values, drawn from {process_source(yields)}; each MOS corner's own",
               f"mismatch from {yields['mismatch_samples']} samples at ss, tt and ff): trip after trim within",
               f"0.95 V ± 30 mV {summary['trip_yield'] * 100:.2f} %, hysteresis 60–140 mV "
               f"{summary['hyst_yield'] * 100:.2f} %, rising trip below the drawn supply "

@@ -12,6 +12,7 @@ import numpy as np
 from . import montecarlo
 from .measure import MeasureError
 from .process import MISMATCH, RUNS, Process
+from .spread import corners, from_statistics, read_fit
 from .trip import CODES, TARGET, TRIM_TEMP, Corner, ModelError
 
 FIGURE = re.compile(r"^(drop_mv|offset_mv|ratio_ppm) = ([-+0-9.eE]+)\s*$", re.M)
@@ -29,6 +30,8 @@ def arguments(argv):
     parser.add_argument("--samples", type=int, default=2000)
     parser.add_argument("--seed", type=int, default=7)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--statistics", type=Path, help="fit.json of make statistics: m, r and c drawn from "
+                        "the die and the kit's sigmas; without it, the kit's corners at 3 sigma")
     return parser.parse_args(argv)
 
 
@@ -113,6 +116,8 @@ def command(options):
     for key, default in (("samples", 2000), ("seed", 7), ("mismatch_samples", 100)):
         if getattr(options, key) != default:
             line += f" --{key.replace('_', '-')} {getattr(options, key)}"
+    if options.statistics:
+        line += f" --statistics {options.statistics}"
     return line
 
 
@@ -133,20 +138,44 @@ def fit_table(process):
     return lines
 
 
-def report(process, rows, spread, options, seconds, simulations):
+def process_text(spread):
+    """the report's words on the process variables"""
+    if spread.source == "corners":
+        return ["Three variables, each N(0, 1) with the kit's corner at 3 sigma: m, the MOS corner (ss -3, ff +3);",
+                "r, rhigh's sheet resistance (bcs 1020 ohm/sq at -3, wcs 1700 at +3); c, cap_cmim's area",
+                "capacitance (bcs 0.9, wcs 1.1 of typical). This is the fallback, with no statistics fit",
+                "(--statistics): nothing measured places the die on the MOS line between ss and ff."]
+    d = spread.details
+    (mu_m, _, _), (s_m, s_r, s_c) = spread.mean, spread.sigma
+    return [f"Drawn from the statistical die of `{d['statistics_command']}` ({d['fit']}): {d['die']} die,",
+            f"{d['die_measured']} with an untrimmed trip (code 8, 27 C), mean {d['die_mean'] * 1e3:.1f} mV, "
+            f"sigma {d['die_sigma'] * 1e3:.2f} mV.",
+            "On the model's axes (m: ss -3, ff +3; r: rhigh bcs 1020 ohm/sq at -3, wcs 1700 at +3; c: cap_cmim",
+            "bcs 0.9, wcs 1.1 of typical): r ~ N(0, s_r) and c ~ N(0, s_c) with the kit's statistical sigmas",
+            f"(resistors_stat.lib, capacitors_stat.lib), s_r = {s_r:.4f}, s_c = {s_c:.4f}; m ~ N(mu_m, s_m) from the die:",
+            f"the model's trip at code 8, 27 C moves {d['slope_m'] * 1e3:+.2f} mV per unit of m, "
+            f"{d['slope_r'] * 1e3:+.2f} of r, {d['slope_c'] * 1e3:+.2f} of c,",
+            f"its own mismatch gives {d['mismatch_sigma'] * 1e3:.2f} mV, and its typical trip is "
+            f"{d['model_typical'] * 1e3:.1f} mV, so",
+            f"mu_m = (mean - typical) / slope_m = {mu_m:+.3f} and s_m = sqrt(sigma^2 - passives^2 - mismatch^2) "
+            f"/ |slope_m| = {s_m:.3f}.",
+            f"The {d['die_blocked']} of {d['die']} die with OK low or a trip not found fail "
+            f"{spread.blocked * 100:.1f} % of the samples (cause 'no trip on a die'), in place of the",
+            "mismatch runs' shares."]
+
+
+def report(process, rows, spread, untrimmed, options, seconds, simulations):
     result = montecarlo.summary(rows)
     whole = result["all"]
-    mean, std = spread
+    mean, std = untrimmed
     terms = process.drop_terms()
     lines = [f"# Trip yield on the model ({options.samples} samples, seed {options.seed})", "",
              f"Command: `{command(options)}`. Figures from the model, fitted from block runs of",
              f"`signoff sim {options.config} model_blocks` at the corners below and mismatch runs of",
              f"`signoff sim {options.config} model_mismatch --corner {','.join(MISMATCH)} --samples "
              f"{options.mismatch_samples} --seed {options.seed}`. {netlists(options.build)}", "",
-             "## Process variables", "",
-             "Three variables, each N(0, 1) with the kit's corner at 3 sigma: m, the MOS corner (ss -3, ff +3);",
-             "r, rhigh's sheet resistance (bcs 1020 ohm/sq at -3, wcs 1700 at +3); c, cap_cmim's area",
-             "capacitance (bcs 0.9, wcs 1.1 of typical). The kit makes its rhigh and cap corners by one sheet",
+             "## Process variables", ""] + process_text(spread) + [
+             "The kit makes its rhigh and cap corners by one sheet",
              "value each and its MOS corners by a dozen PSP parameters moved together, so each variable is",
              "that one line. Each fitted figure f (drop, its temperature and supply slopes, the comparator's",
              "edges, all 32 tap ratios at 0, 27 and 70 C, the trip noise) is interpolated as",
@@ -159,11 +188,11 @@ def report(process, rows, spread, options, seconds, simulations):
              "ratio at 27 C; trips at 27 C from the model with no mismatch; code the pick with no mismatch.", ""]
     lines += fit_table(process)
     missed = [name for name in RUNS if not montecarlo.reachable(process.fits[name])]
-    edge = montecarlo.reach_edge(process)
+    edge = montecarlo.reach_edge(process, spread)
     lines += ["", "Runs that no code brings within 0.95 V +/- 30 mV at 27 C, no mismatch: "
               + (", ".join(missed) if missed else "none") + ". "
-              + (f"The trim's reach ends at {edge[0]:.2f} sigma of the process, first at m {edge[1]:+.2f}, "
-                 f"r {edge[2]:+.2f} (c = 0, no mismatch); a half-plane at that distance holds "
+              + (f"The trim's reach ends at {edge[0]:.2f} sigma of the drawn process, first at m {edge[1]:+.2f}, "
+                 f"r {edge[2]:+.2f} (c at its mean, no mismatch); a half-plane at that distance holds "
                  f"{0.5 * math.erfc(edge[0] / math.sqrt(2)) * 100:.3f} % of the draws." if edge else "No process point within 6 sigma "
                  "leaves the trim's reach (c = 0, no mismatch).")]
     lines += ["", "The drop at 27 C as the polynomial through the nine runs, per unit of m and r (mV): " +
@@ -180,7 +209,13 @@ def report(process, rows, spread, options, seconds, simulations):
               "runs fails as many samples at that MOS corner. Sigma and the share follow m linearly between",
               "the three runs, held beyond them; D, edge and r are drawn independent (separate devices).", "",
               f"Untrimmed, code 8, tt 27 C, mismatch alone: mean {mean * 1e3:.1f} mV, sigma {std * 1e3:.2f} mV, "
-              f"3 sigma {3 * std * 1e3:.1f} mV against 45 mV: {'met' if 3 * std <= 0.045 else 'NOT MET'}.", "",
+              f"3 sigma {3 * std * 1e3:.1f} mV against 45 mV: {'met' if 3 * std <= 0.045 else 'NOT MET'}."]
+    if spread.source == "statistics":
+        drawn = montecarlo.untrimmed_spread(process, spread, options.samples, options.seed)
+        lines += ["", f"Untrimmed, code 8, 27 C, over the drawn process and mismatch: mean {drawn[0] * 1e3:.1f} mV, "
+                  f"sigma {drawn[1] * 1e3:.2f} mV; the die: {spread.details['die_mean'] * 1e3:.1f} and "
+                  f"{spread.details['die_sigma'] * 1e3:.2f} mV."]
+    lines += ["",
               "## Yield", "",
               "Each sample draws m, r and c, a supply in 1.08-1.32 V, a temperature in 0-70 C, its own mismatch",
               "and the trip noise (an estimate from .noise, one draw at trim and one in use). It is trimmed by the",
@@ -218,6 +253,8 @@ def report(process, rows, spread, options, seconds, simulations):
 def main(argv=None):
     options = arguments(sys.argv[1:] if argv is None else argv)
     began = time.monotonic()
+    if options.statistics:
+        read_fit(options.statistics)    # before the block runs, so that a missing fit stops them
     options.build.mkdir(parents=True, exist_ok=True)
     if options.action == "fit-and-yield":
         fits = fit_runs(options)
@@ -228,15 +265,17 @@ def main(argv=None):
         process = Process.load(options.build / "process.json")
     for name, point in LOCKED.items():
         process.corner(*point, name=name).save(options.build / f"model_{name}.json")
-    rows = montecarlo.run(process, options.samples, options.seed)
-    spread = montecarlo.untrimmed(process.corner(0.0, 0.0, 0.0), options.samples, options.seed)
+    spread = from_statistics(process, options.statistics) if options.statistics else corners()
+    rows = montecarlo.run(process, options.samples, options.seed, spread)
+    untrimmed = montecarlo.untrimmed(process.corner(0.0, 0.0, 0.0), options.samples, options.seed)
     simulations = ngspice_runs(options.build)
-    text = report(process, rows, spread, options, time.monotonic() - began, simulations)
+    text = report(process, rows, spread, untrimmed, options, time.monotonic() - began, simulations)
     (options.build / "yield.md").write_text(text)
     result = montecarlo.summary(rows)
     record = {"command": command(options), "samples": options.samples, "seed": options.seed,
               "mismatch_samples": process.sigmas["tt_typ"]["samples"],
-              "sigma": process.sigmas, "untrimmed": {"mean": spread[0], "sigma": spread[1]},
+              "sigma": process.sigmas, "untrimmed": {"mean": untrimmed[0], "sigma": untrimmed[1]},
+              "process": dict(spread.record(), text=" ".join(process_text(spread))),
               "summary": result, "failures": result["all"]["failures"], "ngspice_runs": simulations,
               "target": TARGET}
     (options.build / "yield.json").write_text(json.dumps(record, indent=1) + "\n")

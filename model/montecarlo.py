@@ -1,6 +1,7 @@
 """Yield of the trip on the model. Each sample draws
 
-    m, r, c ~ N(0, 1)                 MOS, rhigh and cap_cmim (model/process.py)
+    m, r, c ~ N(mean, sigma)          MOS, rhigh and cap_cmim (model/process.py), from the
+                                      statistical die and the kit's sigmas (model/spread.py)
     VDD ~ U(1.08, 1.32 V), T ~ U(0, 70 C)
     dD, dOS, dr ~ N(0, sigma(m))      its own mismatch of drop, comparator edge and tap ratio
 
@@ -10,6 +11,8 @@ It fails, by its first cause:
 
     reference not in regulation, no comparator edge
                               as a share of the mismatch runs at its m, which gave no figures
+    no trip on a die          as the share of statistical die with OK low or a trip not found,
+                              in place of the two above when the die set the spread
     out of reach low / high   no code within 0.95 V +/- 30 mV at 27 C
     temperature drift         the trimmed code's trip at T leaves the window
     noise                     ... only with the noise of its use
@@ -21,6 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .spread import corners
 from .trip import CODES, TARGET, TRIM_TEMP, ModelError, worst
 
 sys.path.append(str(Path(__file__).resolve().parents[1] / "benches"))
@@ -32,8 +36,8 @@ WINDOW = 0.030          # trimmed falling trip, 0.95 V either side
 UNTRIMMED_3SIGMA = 0.045
 UNTRIMMED_CODE = 8
 HYSTERESIS = (0.060, 0.140)
-CAUSES = ("reference not in regulation", "no comparator edge", "out of reach low", "out of reach high",
-          "temperature drift", "noise", "not released", "hysteresis")
+CAUSES = ("reference not in regulation", "no comparator edge", "no trip on a die", "out of reach low",
+          "out of reach high", "temperature drift", "noise", "not released", "hysteresis")
 BANDS = (("ss side (m < -1.5)", -np.inf, -1.5), ("middle", -1.5, 1.5), ("ff side (m > 1.5)", 1.5, np.inf))
 
 
@@ -98,13 +102,14 @@ def reachable(corner):
     return any(abs(corner.falling(code, TRIM_TEMP) - TARGET) <= WINDOW for code in CODES)
 
 
-def reach_edge(process, directions=72, limit=6.0):
-    """least rho at which (m, r) = rho (cos a, sin a), c = 0, no mismatch, leaves the trim's reach:
-    (rho, m, r), or None inside rho <= limit"""
+def reach_edge(process, spread=None, directions=72, limit=6.0):
+    """least rho at which (m, r) lies rho sigma of the spread from its mean along (cos a, sin a),
+    c at its mean, no mismatch, and leaves the trim's reach: (rho, m, r), or None inside rho <= limit"""
+    spread = spread or corners()
     edge = None
     for a in np.linspace(0, 2 * np.pi, directions, endpoint=False):
         unit = np.array([np.cos(a), np.sin(a)])
-        inside = lambda rho: reachable(process.corner(*(rho * unit), 0.0))  # noqa: E731
+        inside = lambda rho: reachable(process.corner(*spread.point([*(rho * unit), 0.0])))  # noqa: E731
         grid = np.arange(0.1, limit + 1e-9, 0.1)
         outside = next((rho for rho in grid if not inside(rho)), None)
         if outside is None:
@@ -114,16 +119,19 @@ def reach_edge(process, directions=72, limit=6.0):
             middle = (low + high) / 2
             low, high = (middle, high) if inside(middle) else (low, middle)
         if edge is None or high < edge[0]:
-            edge = (float(high), float(high * unit[0]), float(high * unit[1]))
+            m, r, _ = spread.point([*(high * unit), 0.0])
+            edge = (float(high), float(m), float(r))
     return edge
 
 
-def run(process, samples=2000, seed=7):
-    """samples drawn from one seeded generator, in a fixed order of draws"""
+def run(process, samples=2000, seed=7, spread=None):
+    """samples drawn from one seeded generator, in a fixed order of draws; spread: model/spread.py,
+    the kit's corners at 3 sigma when None"""
+    spread = spread or corners()
     rng = np.random.default_rng(seed)
     rows = []
     for _ in range(samples):
-        m, r, c = rng.standard_normal(3)
+        m, r, c = spread.draw(rng)
         supply = rng.uniform(*SUPPLY)
         temp = rng.uniform(*TEMPERATURE)
         corner = process.corner(m, r, c)
@@ -132,11 +140,13 @@ def run(process, samples=2000, seed=7):
         at_trim = dict(shift, offset=shift["offset"] + rng.normal(0, corner.noise))
         at_use = dict(shift, offset=shift["offset"] + rng.normal(0, corner.noise))
         share, blocked = rng.uniform(), None
-        rates = process.failure_at(m)
+        rates = spread.failure_at(process, m)
         if share < rates["no_regulation"]:
             blocked = "reference not in regulation"
         elif share < rates["no_regulation"] + rates["no_edge"]:
             blocked = "no comparator edge"
+        elif share < rates["no_regulation"] + rates["no_edge"] + rates["no_trip"]:
+            blocked = "no trip on a die"
         row = assess(corner, supply, temp, at_trim, at_use, blocked)
         row.update(mos=float(m), rhigh=float(r), cap=float(c))
         rows.append(row)
@@ -149,6 +159,16 @@ def untrimmed(corner, samples=2000, seed=7):
     trips = np.array([corner.falling(UNTRIMMED_CODE, TRIM_TEMP, draw_shift(rng, corner.sigma))
                       for _ in range(samples)])
     return float(trips.mean()), float(trips.std(ddof=1))
+
+
+def untrimmed_spread(process, spread, samples=2000, seed=7):
+    """code 8 at 27 C over the drawn process and mismatch, as the statistical die measure it"""
+    rng = np.random.default_rng(seed)
+    trips = []
+    for _ in range(samples):
+        corner = process.corner(*spread.draw(rng))
+        trips.append(corner.falling(UNTRIMMED_CODE, TRIM_TEMP, draw_shift(rng, corner.sigma)))
+    return float(np.mean(trips)), float(np.std(trips, ddof=1))
 
 
 def summary(rows):

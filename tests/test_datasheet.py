@@ -46,3 +46,13 @@ def test_spec_line_missed_and_pending():
     assert datasheet.spec_lines([row], values, [])[2].endswith("| missed |")
     assert datasheet.spec_lines([row], values, ["por:spec:trip_fall"])[2].endswith("| missed, pending |")
     assert datasheet.spec_lines([row], {}, ["por:spec:trip_fall"])[2].endswith("| pending |")
+
+
+def test_process_source_of_the_yield():
+    assert "corners" in datasheet.process_source({"process": {"source": "corners"}})
+    text = datasheet.process_source({"process": {"source": "statistics", "die": 100, "mean": [0.1, 0, 0],
+                                                 "sigma": [0.8, 1.0, 0.99]}})
+    assert "100 statistical die" in text and "sigma 0.80" in text
+    for garbled in ({"process": {"source": "guess"}}, {"process": {"source": "statistics", "die": 3}}):
+        with pytest.raises(datasheet.DatasheetError, match="garbled"):
+            datasheet.process_source(garbled)

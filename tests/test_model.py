@@ -11,9 +11,9 @@ sys.path.insert(0, str(ROOT))
 import json  # noqa: E402
 
 from model import Corner, ModelError, Process, falling_trip, rising_trip  # noqa: E402
-from model import measure, montecarlo  # noqa: E402
+from model import measure, montecarlo, spread  # noqa: E402
 from model.process import MISMATCH, RUNS  # noqa: E402
-from model.__main__ import read_samples, sigma_from  # noqa: E402
+from model.__main__ import main as model_main, read_samples, sigma_from  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from model.trip import pick_code, worst  # noqa: E402
 
@@ -307,3 +307,126 @@ def test_yield_counts_and_seed():
     assert 0 <= result["all"]["trip_yield"] <= 1
     with pytest.raises(ModelError):
         montecarlo.summary([])
+
+
+# the process spread from statistical die (model/spread.py)
+
+def fake_kit(folder, rhigh=("1360", "1020", "1700"), cap=("1.5E-15", "0.9*1.5E-15", "1.1*1.5E-15")):
+    (folder / "resistors_stat.lib").write_text(".param  mc_rsh_rhigh = 'gauss(rsh_rhigh_norm, 0.0833,  num_sigmas)'\n")
+    (folder / "capacitors_stat.lib").write_text(".param  mc_cap_carea  = 'gauss(cap_carea_norm, 0.033, num_sigmas)'\n")
+    (folder / "cornerRES.lib").write_text("".join(f".LIB res_{name}\n  .param rsh_rhigh = {value}\n.ENDL res_{name}\n"
+                                                  for name, value in zip(("typ", "bcs", "wcs"), rhigh)))
+    (folder / "cornerCAP.lib").write_text("".join(f".LIB cap_{name}\n.param cap_carea = {value}\n.ENDL cap_{name}\n"
+                                                  for name, value in zip(("typ", "bcs", "wcs"), cap)))
+    return folder
+
+
+def test_kit_sigmas_known_answer(tmp_path):
+    # 0.0833 x 1360 over (1700 - 1020) / 6; 0.033 x 1.5 fF over 0.3 fF / 6
+    assert spread.kit_sigma("r", fake_kit(tmp_path)) == pytest.approx(0.9996, abs=1e-9)
+    assert spread.kit_sigma("c", tmp_path) == pytest.approx(0.99, abs=1e-9)
+    # the kit on this machine puts its rhigh and cap_cmim corners at 3 of its statistical sigmas
+    assert spread.kit_sigma("r") == pytest.approx(1.0, abs=0.01)
+    assert spread.kit_sigma("c") == pytest.approx(1.0, abs=0.02)
+
+
+def test_kit_sigma_unreadable_fails(tmp_path):
+    fake_kit(tmp_path, rhigh=("1360", "1700", "1020"))
+    with pytest.raises(ModelError, match="not above"):
+        spread.kit_sigma("r", tmp_path)
+    (tmp_path / "capacitors_stat.lib").write_text("* nothing\n")
+    with pytest.raises(ModelError, match="no gauss"):
+        spread.kit_sigma("c", tmp_path)
+    with pytest.raises(ModelError, match="no kit file"):
+        spread.kit_sigma("r", tmp_path / "nokit")
+
+
+def linear_process():
+    return process(lambda m, r, c: 0.425 + 0.004 * m - 0.006 * r + 0.0003 * c)
+
+
+def write_fit(path, mean, sigma, die=100, blocked=0, code=8):
+    path.write_text(json.dumps({"command": "test", "die": die, "blocked": blocked,
+                                "untrimmed": {"mean": mean, "sigma": sigma, "die": die - blocked, "code": code,
+                                              "temp": 27}}))
+    return path
+
+
+def test_mismatch_sigma_known_answer():
+    typical = corner()
+    r8 = typical.ratios("fall", 27)[8]
+    trip = typical.falling(8, 27)
+    expected = np.sqrt((0.001 ** 2 + 0.003 ** 2) / (1 - r8) ** 2 + (trip * 0.0005 / (1 - r8)) ** 2)
+    assert spread.mismatch_sigma(typical) == pytest.approx(expected, rel=1e-6)
+
+
+def test_mos_spread_from_die_known_answer(tmp_path):
+    fitted = linear_process()
+    typical = fitted.corner(0, 0, 0)
+    gain = 1 / (1 - typical.ratios("fall", 27)[8])        # trip per volt of drop, a straight line here
+    a, b, g = 0.004 * gain, -0.006 * gain, 0.0003 * gain
+    s_r, s_c = 0.9996, 0.99
+    s_x = spread.mismatch_sigma(typical)
+    # die drawn at mu_m = -0.5, s_m = 0.8
+    sigma = np.sqrt((a * 0.8) ** 2 + (b * s_r) ** 2 + (g * s_c) ** 2 + s_x ** 2)
+    mean = typical.falling(8, 27) + a * -0.5
+    found = spread.from_statistics(fitted, write_fit(tmp_path / "fit.json", mean, sigma, blocked=4), fake_kit(tmp_path))
+    assert found.mean[0] == pytest.approx(-0.5, abs=1e-6)
+    assert found.sigma[0] == pytest.approx(0.8, abs=1e-6)
+    assert list(found.sigma[1:]) == pytest.approx([s_r, s_c])
+    assert found.blocked == pytest.approx(0.04)
+    # narrower than the mismatch and passives alone: nothing to fit, and no zero taken for it
+    with pytest.raises(ModelError, match="no MOS spread"):
+        spread.from_statistics(fitted, write_fit(tmp_path / "narrow.json", mean, s_x), fake_kit(tmp_path))
+
+
+def test_statistics_fit_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(ModelError, match="no statistics fit"):
+        spread.read_fit(tmp_path / "fit.json")
+    (tmp_path / "bad.json").write_text('{"die": 3, "untrimmed": {"mean": 0.95}}')
+    with pytest.raises(ModelError, match="garbled"):
+        spread.read_fit(tmp_path / "bad.json")
+    with pytest.raises(ModelError, match="not code 8"):
+        spread.read_fit(write_fit(tmp_path / "code.json", 0.95, 0.02, code=5))
+    with pytest.raises(ModelError, match="garbled"):
+        spread.read_fit(write_fit(tmp_path / "zero.json", 0.95, 0.0))
+    # told to use a fit that is not there, the model stops before any block run
+    with pytest.raises(ModelError, match="no statistics fit"):
+        model_main(["fit-and-yield", "--statistics", str(tmp_path / "none.json"), "--build", str(tmp_path / "b")])
+    assert not (tmp_path / "b").exists()
+
+
+def test_yield_draws_the_spread():
+    fitted = linear_process()
+    drawn = spread.Spread([0.7, 0.0, 0.0], [0.5, 1.0, 1.0], "statistics")
+    rows = montecarlo.run(fitted, samples=2000, seed=7, spread=drawn)
+    m = np.array([r["mos"] for r in rows])
+    assert m.mean() == pytest.approx(0.7, abs=0.05) and m.std() == pytest.approx(0.5, abs=0.05)
+    # the fallback draws each variable N(0, 1): the same samples as before the spread existed
+    rng = np.random.default_rng(7)
+    plain = montecarlo.run(fitted, samples=5, seed=7)
+    assert plain[0]["mos"] == rng.standard_normal(3)[0]
+    assert [r["mos"] for r in plain] == [r["mos"] for r in montecarlo.run(fitted, 5, 7, spread.corners())]
+
+
+def test_die_without_trip_fail_their_share():
+    # the mismatch runs' share at ff is replaced by the die's, which holds at every m
+    sigmas = {name: dict(SIGMA) for name in MISMATCH}
+    sigmas["ff_typ"]["no_regulation"] = 30
+    fitted = process(sigmas=sigmas)
+    drawn = spread.Spread([0.0, 0.0, 0.0], [1.0, 1.0, 1.0], "statistics", blocked=0.25)
+    rows = montecarlo.run(fitted, samples=800, seed=7, spread=drawn)
+    causes = montecarlo.summary(rows)["first_cause"]
+    assert causes["reference not in regulation"] == 0
+    assert causes["no trip on a die"] / 800 == pytest.approx(0.25, abs=0.05)
+    blocked = [r["mos"] for r in rows if r["cause"] == "no trip on a die"]
+    assert min(blocked) < -0.5 and max(blocked) > 0.5
+
+
+def test_reach_edge_in_sigma_of_the_spread():
+    fitted = w1_process()
+    wide = montecarlo.reach_edge(fitted, directions=12)
+    narrow = montecarlo.reach_edge(fitted, spread.Spread([0, 0, 0], [0.8, 0.8, 1.0], "statistics"), directions=12)
+    # 0.8 of the sigma on m and r: the same edge lies 1.25 times as many sigma out
+    assert narrow[0] == pytest.approx(1.25 * wide[0], rel=0.01)
+    assert narrow[1:] == pytest.approx(wide[1:], abs=0.05)

@@ -166,11 +166,18 @@ reference, the tap and the comparator, integrated over the comparator's first-st
 with the comparator held half a mV inside its high state: 0.6 to 2.7 mV rms on the supply over
 the nine process combinations of `make model`.
 
-`make model` (`python3 -m model fit-and-yield --config model/benches.toml --jobs 2`, seed 7) fits
-the model from block runs at the nine combinations of MOS corner and passives and at two more
-with cap_cmim alone, and draws 2,000 samples. The process is three N(0,1) variables, the MOS
-corner and rhigh's and cap_cmim's sheet values, each with the kit's corner at ±3σ; every fitted
-figure is interpolated through the runs (quadratic in each variable, with the cross terms).
+`make model` (`python3 -m model fit-and-yield --config model/benches.toml --jobs 2 --statistics
+build/statistics/fit.json`, seed 7) fits the model from block runs at the nine combinations of
+MOS corner and passives and at two more with cap_cmim alone, and draws 2,000 samples. The
+process is three variables, the MOS corner and rhigh's and cap_cmim's sheet values, on axes with
+the kit's corners at ±3; every fitted figure is interpolated through the runs (quadratic in each
+variable, with the cross terms).
+rhigh and cap_cmim are drawn with the kit's statistical sigmas (0.9996 and 0.99 on those axes),
+and the MOS variable's mean and sigma come from the statistical die of `make statistics`: their
+untrimmed trip, less the model's own mismatch and passives, over the model's slope of that trip
+per unit of the MOS variable (`model/spread.py`); die with OK low or a trip not found fail their
+share of the samples. The run that follows, on c3e7fbc, predates this and drew all three
+N(0,1).
 Each sample also draws a supply in 1.08 to 1.32 V, a temperature in 0 to 70 C, noise, and the
 mismatch of its own MOS corner: 100 block samples at each of ss, tt and ff give σ of the drop
 2.39, 2.63 and 2.90 mV, of the comparator's edge 2.97, 2.61 and 2.17 mV and of the tap
@@ -366,8 +373,14 @@ which take each device from the kit's KLayout PCells. `make mismatch` runs the u
 200 samples (seed 7), `make crossings` runs the shortest benches at the six crossings of the
 ranges (`benches/crossings.toml`), `make process` runs the trim bench at the nine combinations
 of MOS corner and passives at 27 C (`benches/process.toml`) and prints the codes picked, `make
-model` fits the model over the MOS corner and the passives and runs its 2,000-sample yield
-estimate (`build/model/yield.md`), and `make datasheet` runs the sign-off and the model and
+statistics` draws 100 whole die from the kit's process statistics with mismatch (seeds 10001 on,
+six at a time), trims each at 27 C with the trim bench's search, keeps the code at 0 and 70 C,
+and lists the die out of the trim's reach, with OK low, or outside 920–980 mV
+(`benches/statistics.toml`, `benches/statistical.py`; `build/statistics/summary.md` and the
+model's `fit.json`), `make model` fits the model over the MOS corner and the passives and runs
+its 2,000-sample yield estimate over the process spread of `make statistics`
+(`build/model/yield.md`; `make model STATISTICS=` falls back to the kit's corners at 3σ), and
+`make datasheet` runs the sign-off and the model and
 collects every figure into `doc/datasheet.md` and its curves (`doc/gen_datasheet.py`). These are
 too long for CI; their results are recorded here. CI runs the crossings' project rows that came
 close (`signoff/crossings.toml`).
@@ -394,9 +407,9 @@ because the string's compensation caps recharge at each window's start.
 | `ip/` | one subcircuit a block; `iw_divider.sp` is written by `gen_divider.py`, `iw_strobe.sp` by `flow/strobe_spice.py`, the others are hand-written |
 | `rtl/` | `iw_strobe.sv`, the strobed mode's logic |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and script for iw_strobe, and the SPICE writer |
-| `model/` | the trip model (`trip.py`), its measurements, the process interpolation (`process.py`), the yield estimate, and `benches.toml` for `make model` |
+| `model/` | the trip model (`trip.py`), its measurements, the process interpolation (`process.py`), the process spread from the statistical die (`spread.py`), the yield estimate, and `benches.toml` for `make model` |
 | `layout/` | one gdstk script a drawn cell, and `render.py` for the pictures in `doc/` |
-| `benches/` | ngspice decks, the trim pick that they include (`trim_pick.inc`), the command benches (`trim.py`, `model.py`, `logic.py`), the crossings configuration for `make crossings`, and `process.toml` for `make process` |
+| `benches/` | ngspice decks, the trim pick that they include (`trim_pick.inc`), the command benches (`trim.py`, `model.py`, `logic.py`, `statistical.py`), the crossings configuration for `make crossings`, `process.toml` for `make process`, `statistics.toml` and the die library writer `die.py` for `make statistics` |
 | `sizing/` | the EKV sizing tool and `devices.toml`, the choice of ID, IF and L for every device |
 | `signoff/` | `por.toml`, the locked limits `por.limits.toml`, `iw_vref.toml`, `iw_comparator.toml`, `crossings.toml` (the crossings' project rows, run by CI), and `pending` |
 | `tests/` | pytest tests and the Icarus benches (`logic/`); `cases/` holds the inputs they write; `faults/` the planted faults |

@@ -666,3 +666,29 @@ it, and while GOOD is high it holds O1 higher, so O1 has further to fall when th
 No run isolated it (the function bench was not run with the feed removed). Not yet
 mended; the row is in `signoff/pending`. The candidates are a smaller feed (the hysteresis has
 room down to about 1 mV) or a feed cut as soon as O1 starts to fall.
+
+## Whole die from the process statistics (`make statistics`)
+The corners move the kit's MOS terms together, and the narrow sink leans on that (review X1), so
+the trim is now also judged on whole die: `benches/die.py` writes the kit's mos_tt_stat,
+res_typ_stat and cap_typ_stat sections with their mismatch models, one `.option seed` a die, and
+`benches/statistical.py` trims each die at 27 C with the trim bench's own search, then keeps the
+code at 0 and 70 C. Every run saves OK: a die whose OK is low at the ramp's top, or whose GOOD
+never gives a falling trip, ends as a recorded failure with its cause, where the trim bench
+alone would stop on "good already past its fall" and print nothing. A probe deck showed that one
+seed gives the same die in every run of its search (the drawn terms equal at 27 and 70 C, an
+instance's current equal in two runs at 27 C) and another seed another die. The summary fails on a die with no result.
+
+First run, 3 die only (`make statistics DIE=3 JOBS=2`, seeds 10001–10003, drawn core extracted,
+on the circuit of commit 67c3429): untrimmed trips at code 8, 27 C, of 927.4, 877.8 and 891.6 mV
+(σ 25.6 mV), drops where GOOD falls of 414.3, 389.8 and 402.8 mV, codes 9, 13 and 12, trimmed
+trips 942.8, 953.1 and 952.3 mV, at 0 C 941.6, 955.9 and 954.7 mV and at 70 C 944.8, 951.6 and
+947.9 mV; OK high at every run, no die failed. Five ngspice runs a die, 149–159 s a die, two
+die at a time; 368 s of wall time with `make layout`. All three drops lie below tt's 420.6 mV
+(the reference alone, DC) and all three untrimmed trips below tt's (`make process` read 825.0 mV
+at code 0, about 936 mV at code 8 by the nominal 1.63 % a code): three die are no evidence of a
+shift; 100 will say.
+
+Two things in the kit's `sg13g2_moslv_stat.lib` that bear on reading these die: the PMOS `muew`
+line lacks the comma before `num_sigmas`, and ngspice draws nothing for it (1.052 on six seeds,
+with no warning); the PMOS `dphibw` is drawn with a relative sigma of 1.4858 about −1.58 (−2.98
+to +4.77 on the same six seeds), far wider than any NMOS term.
