@@ -8,7 +8,7 @@ DIE ?= 100
 JOBS ?= 6
 PROCESS := tt_typ tt_wcs tt_bcs ss_typ ss_wcs ss_bcs ff_typ ff_wcs ff_bcs
 
-.PHONY: all deps sizing divider strobe logic flow sim test pytest signoff layout mismatch crossings process statistics model datasheet clean
+.PHONY: all deps sizing divider strobe logic flow sim test pytest signoff layout mismatch crossings process statistics reference-statistics model datasheet clean
 
 all: sizing
 
@@ -77,6 +77,14 @@ process: layout
 	  test -f build/process/$$corner/spec/values.csv || { echo "no result: $$corner"; exit 1; }; \
 	  grep -v '^row,' build/process/$$corner/spec/values.csv; \
 	done
+
+# the reference alone on 60 whole die of the kit's process statistics with mismatch (1.2 V,
+# 27 C, schematic, so the sink's current is probed): the drop's sigma, dead die, die out of reach
+reference-statistics: deps
+	@mkdir -p build
+	signoff sim benches/vref_die.toml reference --samples 60 --seed 1 -j 3 --schematic \
+	  --out build/reference > build/reference.log 2>&1 || { tail -20 build/reference.log; exit 1; }
+	$(PYTHON) benches/vref_die.py --summary build/reference/spec
 
 # DIE whole die from the kit's process statistics with mismatch, seeds 10001 on, one die a
 # worker, each trimmed at 27 C and kept at 0 and 70 C; the summary fails on a die with no result

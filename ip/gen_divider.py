@@ -7,7 +7,7 @@ after changing any figure below, and commit both files.
 import math
 from pathlib import Path
 
-DROP = 0.425            # VDD minus VREF, plus the offset, at a 0.95 V supply, typ
+DROP = 0.407            # centres the nine corner combinations of the 0.5 um sink on the 16 codes
 TRIP_MID = 0.95         # untrimmed design point, midway between codes 7 and 8
 STEP = 0.0163           # relative trip step, 15.5 mV at 0.95 V
 HYST = 1.075            # rising over falling trip by the string; the drop's supply sensitivity adds ~3 mV

@@ -11,26 +11,22 @@ xmrb R1 VREF VDD VDD sg13_lv_pmos w=0.8u l=10u ng=1
 xmdp1 VDD VDD VDD VDD sg13_lv_pmos w=0.8u l=10u ng=1
 xmdp2 VDD VDD VDD VDD sg13_lv_pmos w=0.8u l=10u ng=1
 
-* reference current, one unit from NB as six 0.3/18 stacks, cascoded. the narrow channel's
-* threshold moves further with the MOS corner than the 2 um NB diode's, so the sink draws less
-* at ss and more at ff and takes out about two thirds of the diode's corner shift (ss over ff
-* 1.27 with the 2 um sink, 1.09 with this one); 32 um2 keeps the drop's sigma near 3 mV
-xms1a RX NB S1 VSS sg13_lv_nmos w=0.3u l=9u ng=1
-xms1b S1 NB VSS VSS sg13_lv_nmos w=0.3u l=9u ng=1
-xms2a RX NB S2 VSS sg13_lv_nmos w=0.3u l=9u ng=1
-xms2b S2 NB VSS VSS sg13_lv_nmos w=0.3u l=9u ng=1
-xms3a RX NB S3 VSS sg13_lv_nmos w=0.3u l=9u ng=1
-xms3b S3 NB VSS VSS sg13_lv_nmos w=0.3u l=9u ng=1
-xms4a RX NB S4 VSS sg13_lv_nmos w=0.3u l=9u ng=1
-xms4b S4 NB VSS VSS sg13_lv_nmos w=0.3u l=9u ng=1
-xms5a RX NB S5 VSS sg13_lv_nmos w=0.3u l=9u ng=1
-xms5b S5 NB VSS VSS sg13_lv_nmos w=0.3u l=9u ng=1
-xms6a RX NB S6 VSS sg13_lv_nmos w=0.3u l=9u ng=1
-xms6b S6 NB VSS VSS sg13_lv_nmos w=0.3u l=9u ng=1
+* reference current, one unit from NB as four 0.5/20 stacks, cascoded. the kit's statistics
+* draw the narrow-width threshold apart from the wide one: 0.5 um keeps the drop's sigma near the
+* wide sink's (14.6 against 14.0 mV, 60 die; 16.5 mV with 0.3 um) and still takes out enough of
+* the diode's shift between the ss and ff corners for the nine corner combinations (1.31:1)
+xms1a RX NB S1 VSS sg13_lv_nmos w=0.5u l=10u ng=1
+xms1b S1 NB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
+xms2a RX NB S2 VSS sg13_lv_nmos w=0.5u l=10u ng=1
+xms2b S2 NB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
+xms3a RX NB S3 VSS sg13_lv_nmos w=0.5u l=10u ng=1
+xms3b S3 NB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
+xms4a RX NB S4 VSS sg13_lv_nmos w=0.5u l=10u ng=1
+xms4b S4 NB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
 xmc VREF VC RX VSS sg13_lv_nmos w=3u l=1u ng=1
 * dummies at the sink row's ends
-xmdn1 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=9u ng=1
-xmdn2 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=9u ng=1
+xmdn1 VSS VSS VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
+xmdn2 VSS VSS VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
 
 * cascode bias, a quarter unit into a 4 x 0.15/10 diode at IF 2, VC about 0.25 V
 xmv1 VC PB VDD VDD sg13_lv_pmos w=0.25u l=10u ng=1

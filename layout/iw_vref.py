@@ -42,21 +42,17 @@ DEVICES = [
     ("xmo9", "p", 0.15, 1.0, "C", "OZB", "BOK", "VDD", False, "xmo7"),
     ("xmo11", "p", 0.15, 1.0, "C", "VDD", "OZB", "OK", False, "xmo10"),
     ("xmc", "n", 3.0, 1.0, "E", "VREF", "VC", "RX", False, None),
-    # the sink's six stacks in one diffusion, VSS S RX S VSS ..., between its dummies
-    ("xmdn1", "n", 0.3, 9.0, "E", "VSS", "VSS", "VSS", False, None),
-    ("xms1b", "n", 0.3, 9.0, "E", "VSS", "NB", "S1", True, None),
-    ("xms1a", "n", 0.3, 9.0, "E", "S1", "NB", "RX", True, None),
-    ("xms2a", "n", 0.3, 9.0, "E", "RX", "NB", "S2", True, None),
-    ("xms2b", "n", 0.3, 9.0, "E", "S2", "NB", "VSS", True, None),
-    ("xms3b", "n", 0.3, 9.0, "E", "VSS", "NB", "S3", True, None),
-    ("xms3a", "n", 0.3, 9.0, "E", "S3", "NB", "RX", True, None),
-    ("xms4a", "n", 0.3, 9.0, "E", "RX", "NB", "S4", True, None),
-    ("xms4b", "n", 0.3, 9.0, "E", "S4", "NB", "VSS", True, None),
-    ("xms5b", "n", 0.3, 9.0, "E", "VSS", "NB", "S5", True, None),
-    ("xms5a", "n", 0.3, 9.0, "E", "S5", "NB", "RX", True, None),
-    ("xms6a", "n", 0.3, 9.0, "E", "RX", "NB", "S6", True, None),
-    ("xms6b", "n", 0.3, 9.0, "E", "S6", "NB", "VSS", True, None),
-    ("xmdn2", "n", 0.3, 9.0, "E", "VSS", "VSS", "VSS", True, None),
+    # the sink's four stacks in one diffusion, VSS S RX S VSS ..., between its dummies
+    ("xmdn1", "n", 0.5, 10.0, "E", "VSS", "VSS", "VSS", False, None),
+    ("xms1b", "n", 0.5, 10.0, "E", "VSS", "NB", "S1", True, None),
+    ("xms1a", "n", 0.5, 10.0, "E", "S1", "NB", "RX", True, None),
+    ("xms2a", "n", 0.5, 10.0, "E", "RX", "NB", "S2", True, None),
+    ("xms2b", "n", 0.5, 10.0, "E", "S2", "NB", "VSS", True, None),
+    ("xms3b", "n", 0.5, 10.0, "E", "VSS", "NB", "S3", True, None),
+    ("xms3a", "n", 0.5, 10.0, "E", "S3", "NB", "RX", True, None),
+    ("xms4a", "n", 0.5, 10.0, "E", "RX", "NB", "S4", True, None),
+    ("xms4b", "n", 0.5, 10.0, "E", "S4", "NB", "VSS", True, None),
+    ("xmdn2", "n", 0.5, 10.0, "E", "VSS", "VSS", "VSS", True, None),
 ]
 
 # rows top to bottom: channel side, channel, rail; placed in the order of ORDER
