@@ -52,7 +52,24 @@ meas tran t_vref when vref_out=0 cross=last
 meas tran t_drop when drop_out=0 cross=last
 * the reference's output is its drop below the supply: VREF = VDD - drop, so the node
 * itself follows the ramp by design and is only recorded
-if t_supply > 0 and t_ibias > 0 and t_drop > 0 and ibias_end > 0 and drop_end > 0
+* a settle time only for a live reference: OK high and the drop within 0.30-0.55 V at the end.
+* the corners' drops lie near 0.42 V and the 16 codes trim 0.38-0.48 V; a clamped reference
+* reads the whole supply and an unbiased one near 0, and either prints the miss 1000 us
+let vdd_end = 0
+let ok_end = 0
+meas tran vdd_end avg v(vdd) from=$&t_end to=$&stop
+meas tran ok_end avg v(xdut.ok) from=$&t_end to=$&stop
+let live = (ok_end gt 0.5 * vdd_end) * (drop_end gt 0.30) * (drop_end lt 0.55)
+let timed = (t_supply gt 0) * (t_ibias gt 0) * (t_drop gt 0) * (ibias_end gt 0)
+if live eq 0
+  echo "startup miss: no live reference at the end, OK $&ok_end V, drop $&drop_end V"
+  echo "settle_us = 1000"
+end
+if live eq 1 and timed eq 0
+  echo "startup miss: a settling time was not found"
+  echo "settle_us = 1000"
+end
+if live eq 1 and timed eq 1
   let t_last = t_ibias
   if t_drop > t_ibias
     let t_last = t_drop
@@ -77,9 +94,17 @@ end
 alter @vsup[pwl] = [ 0 0 10u 0.4 20u 0.4 620u 1.0 ]
 tran 100n 620u 0 200n
 let wrong = (v(xdut.vref) gt v(xdut.vtap)) * (v(xdut.ok) gt v(vdd) / 2) * (v(vdd) lt 0.95)
+* the count means something only if OK rose in this part: else it prints the miss 620 us
+let ok_over = v(xdut.ok) - v(vdd) / 2
+let ok_rose = -1
+meas tran ok_rose max ok_over from=0 to=620u
 let low_us = -1
 meas tran low_us integ wrong from=0 to=620u
-if low_us > -1
+if ok_rose le 0
+  echo "lowsupply miss: OK never rose above half the supply"
+  echo "lowsupply_violations = 620"
+end
+if ok_rose > 0 and low_us > -1
   let lowsupply_violations = low_us * 1e6
   echo "lowsupply_violations = $&lowsupply_violations"
 end
