@@ -94,17 +94,18 @@ end
 alter @vsup[pwl] = [ 0 0 10u 0.4 20u 0.4 620u 1.0 ]
 tran 100n 620u 0 200n
 let wrong = (v(xdut.vref) gt v(xdut.vtap)) * (v(xdut.ok) gt v(vdd) / 2) * (v(vdd) lt 0.95)
-* the count means something only if OK rose in this part: else it prints the miss 620 us
+* the count means something only if OK rose in this part, 0.1 V above half the supply (the
+* difference starts at 0 and reads 1e-16 when OK stays low): else it prints the miss 620 us
 let ok_over = v(xdut.ok) - v(vdd) / 2
 let ok_rose = -1
 meas tran ok_rose max ok_over from=0 to=620u
 let low_us = -1
 meas tran low_us integ wrong from=0 to=620u
-if ok_rose le 0
+if ok_rose le 0.1
   echo "lowsupply miss: OK never rose above half the supply"
   echo "lowsupply_violations = 620"
 end
-if ok_rose > 0 and low_us > -1
+if ok_rose > 0.1 and low_us > -1
   let lowsupply_violations = low_us * 1e6
   echo "lowsupply_violations = $&lowsupply_violations"
 end
