@@ -278,6 +278,12 @@ At ss_hot the oscillator bench stopped at 1.07 ms with "timestep too small" on t
 NREF, so the window has no figure there; iw_osc and iw_ibias did not change in this issue, and
 the cause was not traced. The period over window read 13.34 to 13.74 at the other five.
 
+`signoff/crossings.toml` also holds the die of review X2 as a corner, x2_narrow: ff, 1.32 V,
+70 C, typical passives, with the NMOS narrow-width threshold term `sg13g2_lv_nmos_dphibw` at its
+mos_ss value (1.329), a combination that the kit's statistics draw and its corners do not. The
+start-up row is held there (startup_x2_narrow), so CI runs it; the bias-ok flag of two channel
+widths never rose on that die (design notes, "The bias-ok flag on one channel width").
+
 ### The whole of CI
 
 `.ci/run` on a clean clone of commit c3e7fbc, with the shared folder beside it and an empty HOME,
@@ -300,11 +306,12 @@ The planted faults, each a patch that signoff applies to a copy:
 | `strobe_held_reset_zero.patch` | iw_strobe's register is reset to 0, not set to 1; with this logic the node then never releases | row logic_bench |
 | `comparator_pair_crossed.patch` | in iw_comparator's layout one half of the INP side takes INM | LVS of iw_comparator |
 | `vref_cascode_gate.patch` | in iw_vref's layout the sink cascode's gate goes to NB | LVS of iw_vref |
+| `bias_flag_held_low.patch` | the bias-ok buffer's output PMOS has its source on VSS, so BOK never rises, OK stays low and VREF stays clamped | row startup (1000 us, the bench's miss, at typ, slow and fast on both ramps; `signoff sim` on a patched copy, not yet in a CI run) |
 
 Open items, all in `signoff/pending`, which CI prints: the crossings of passives against
 transistors put the trim out of reach and the start-up at ss, 0 C, 1.32 V misses by 0.09 us
-(above, one attempt each); iw_ibias draws 87 nA against the specification's about 30 nA, 36 of
-it in the output buffers that keep the start-up row met. The specification also asks for two of
+(above, one attempt each); iw_ibias draws about 95 nA against the specification's about 30 nA,
+36 of it in the output buffers that keep the start-up row met and 18 in the bias-ok flag. The specification also asks for two of
 the kit's rules (LU.b and the wide-metal spacing) measured by a script of the project's own. The
 sign-off's DRC runs the kit's main and maximal decks, which hold both rules, and the project
 writes no second check of what its sign-off checks; the item stays open as `rule_scripts`.
@@ -320,7 +327,7 @@ writes no second check of what its sign-off checks; the item stays open as `rule
 
 | cell | ports (in order) | job | design current at 1.2 V, typ |
 |---|---|---|---|
-| iw_ibias | VDD VSS NB PB BOK | beta multiplier (8:1 with a cascode on the ratio-8 side, 3.25 MΩ rhigh), NB and PB buffered outside the loop, start-up kick, bias-ok flag | 18 nA a unit: 36 nA core, 36 nA buffers, 5 nA cascode bias, 10 nA flag |
+| iw_ibias | VDD VSS NB PB BOK | beta multiplier (8:1 with a cascode on the ratio-8 side, 3.25 MΩ rhigh), NB and PB buffered outside the loop, start-up kick, bias-ok flag | 18 nA a unit: 36 nA core, 36 nA buffers, 5 nA cascode bias, 18 nA flag |
 | iw_vref | VDD VSS NB PB BOK VREF OK | PMOS-diode drop below VDD, cascoded sink from NB in six narrow stacks that cancel most of the diode's corner shift, OK detector on its own NB copy, VREF clamp; drawn | 45 nA |
 | iw_divider | VDD VSS T0 T1 T2 T3 HYS EN VTAP | 20 MΩ rhigh string, 16 geometric taps, transmission-gate tree, HYS-switched segment, EN switch at the string's VSS end, compensation caps sized with rhigh's substrate capacitance | 60 nA while EN = 1 |
 | iw_comparator | VDD VSS INP INM NB PB EN GOOD | NMOS pair in moderate inversion, two stages, GOOD = 1 while INP > INM; a 0.5 nA feed from PB into the first stage's output, switched by the second's, makes it regenerative with 1.3 to 2.6 mV of hysteresis; EN = 0 cuts both stages and a weak pull-up holds GOOD at 0; drawn | 27 nA, 45 nA while GOOD = 0 |
