@@ -677,7 +677,7 @@ one's, so the two sides' ratio, which sets the trip, followed that term; the off
 changes by orders over the corners. A forced-current sweep of iw_ibias alone (the loop opened at
 xm4's drain, a current forced into the xm1 diode, the regulated current from the same instance;
 schematic, a scratch deck outside the repository) put BOK's rise at 0.19 of the regulated current
-at typ, 0.51 at slow, 0.46 at fast, 0.46 at ss_cold_high, 0.05 at ff 1.32 V 0 C, 0.008 at ss with
+at typ, 0.51 at slow, 0.46 at fast, 0.46 at ss_cold_high, 0.05 at ff 1.32 V 0 C, 0.007 at ss with
 ff's narrow term, and at 1.13 on the X2 die, which is above the regulated current. Over 20 mismatch
 samples at typ it ran from 0.11 to 0.33.
 
