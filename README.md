@@ -4,15 +4,17 @@ iw_por is a nanopower power-on reset and brown-out monitor for the 1.2 V core do
 energy-autonomous sensor node, on IHP SG13G2. It holds RST_N low while the supply ramps up,
 releases it a bounded delay after the supply passes its rising trip, and pulls it low within
 about a microsecond when the supply sags through the falling trip of 0.95 V, which four static
-trim pins set in steps of about 16 mV. It draws about 240 nA at 1.2 V, and about 170 nA with
+trim pins set in steps of about 16 mV. It draws about 245 nA at 1.2 V, and about 170 nA with
 the brown-out comparison strobed (MODE = 1).
 
 A beta-multiplier current reference in weak inversion biases every block. The reference is a
-PMOS diode in moderate inversion, referred to VDD, whose drop (about 0.42 V) has nearly zero
-temperature coefficient with the beta multiplier's current. Its sink copies the bias through six
-narrow NMOS stacks: their threshold moves further with the MOS corner than the wide NB diode's,
-so the sink draws less at ss and more at ff and cancels most of the diode's own corner shift,
-which leaves the 4-bit trim room at every combination of MOS corner and passives. The
+PMOS diode in moderate inversion, referred to VDD, whose drop (about 0.41 V) has nearly zero
+temperature coefficient with the beta multiplier's current. Its sink copies the bias through four
+0.5 um NMOS stacks. Their threshold moves a little further with the MOS corner than the wide NB
+diode's, so the sink draws less at ss and more at ff and cancels part of the diode's own corner
+shift, enough for the 4-bit trim to reach every combination of MOS corner and passives; over
+whole die of the kit's process statistics, which draw the narrow-width term apart, they spread
+the drop almost as little as a sink of the NB diode's own width. The
 comparator, regenerative through a small switched feed, trips where VDD − VREF equals the
 supply's share across the top of an rhigh divider, so the falling trip is drop / (1 − r), with r
 the tap ratio that the trim code selects. HELD (GOOD itself in the always-on mode) shorts a
@@ -232,7 +234,7 @@ or antenna rules on these cells, and no mismatch on their own benches.
 The input pair of iw_comparator (both series halves a side) is a common-centroid array with a
 dummy at each end, and its PMOS load (two parallel halves a side) is matched the same way. In
 iw_vref the reference diode's two units share one diffusion row between dummies, and the sink's
-six stacks share one diffusion row between dummies, beside its cascode; the OK detector's
+four stacks share one diffusion row between dummies, beside its cascode; the OK detector's
 pull-down is a stack of four wide units in the logic's row. Every dummy is in the schematic too, shorted. Each cell has a ptap row
 for its NMOS and a 1 um ntap strip in every well. The pictures are rendered from the built GDS by
 `layout/render.py`:
@@ -244,19 +246,24 @@ for its NMOS and a 1 um ntap strip in every well. The pictures are rendered from
 ### The trim over process
 
 `make process` runs the trim bench at 27 C at the nine combinations of MOS corner and passives
-(rhigh and cap_cmim at the same corner), with the drawn core extracted, on commit 79861b5. The
+(rhigh and cap_cmim at the same corner), with the drawn core extracted, on commit f814d72. The
 falling trip at code 0 and the code picked, in mV:
 
 | MOS corner | rhigh and cap wcs | typical | bcs |
 |---|---|---|---|
-| ss | 839.0 (code 8) | 866.1 (6) | 905.0 (3) |
-| tt | 795.4 (11) | 825.0 (9) | 867.0 (6) |
-| ff | 747.3 (14) | 779.7 (12) | 825.5 (8) |
+| ss | 888.3 (code 4) | 917.1 (2) | 958.4 (0) |
+| tt | 814.1 (9) | 844.1 (7) | 886.8 (4) |
+| ff | 732.3 (15) | 763.6 (13) | 808.2 (10) |
 
-Every combination picks a code whose trip lies inside 0.95 V ± 30 mV (942.5 to 957.8 mV). The nine
-span 1.211:1 against the trim's 1.281:1; before the reference's sink was made narrow they spanned
-1.375:1 (design review W1). The codes run from 3 to 14 rather than the aimed 2 to 13, because the
-divider is still centred for a drop of 0.425 V (`trim_centre` in `signoff/pending`).
+Every combination picks a code whose trip lies inside 0.95 V ± 30 mV (938.4 to 958.4 mV). The nine
+span 1.309:1 against the trim's 1.280:1, which the ±30 mV window stretches to 1.357:1 at code 0.
+The reference's sink (four 0.5 um stacks) was chosen over whole die of the kit's statistics
+rather than on these corners (design review X1; design notes, "The reference sink over the kit's
+statistics"): the 0.3 um sink before it spanned 1.211:1 here but spread the drop more over the
+die. So the codes run from 0 to 15 rather than the aimed 2 to 13 (`trim_centre` in
+`signoff/pending`), with 21.6 mV left at ss with fast passives and 18.4 mV at ff with slow ones.
+The divider is centred for this sink (`DROP = 0.407` in `ip/gen_divider.py`); tt with typical
+passives picks code 7.
 
 ### Crossings of the ranges
 
@@ -264,7 +271,11 @@ divider is still centred for a drop of 0.425 V (`trim_centre` in `signoff/pendin
 specification's ranges allow, with the drawn core extracted, on the circuit of commit c3e7fbc
 (the run began on 79861b5, which differs only in the model bench). Each corner keeps the trim
 code found at 27 C for its process and passives. The trim, ramp and reset rows sweep their own
-supply, so at those rows ff_hot_low equals fast and ss_cold_high equals slow.
+supply, so at those rows ff_hot_low equals fast and ss_cold_high equals slow. The table is from
+the narrow reference sink and the old bias-ok flag; `make crossings` was not rerun on the 0.5 um
+sink and the one-width flag, and only the crossings' rows of `signoff/crossings.toml` (start-up
+at ss_cold_high and x2_narrow, trip and hysteresis at ss_fastpass and ff_slowpass) ran on them, in
+CI.
 
 | crossing | process, supply, temp, passives | start-up ≤ 5 us | trip after trim 920–980 mV (code) | hysteresis | assert ≤ 3 us | release 5–50 us, codes 0 / 15 | iq (recorded) | iw_osc window ≥ 30 us |
 |---|---|---|---|---|---|---|---|---|
@@ -335,7 +346,7 @@ writes no second check of what its sign-off checks; the item stays open as `rule
 | cell | ports (in order) | job | design current at 1.2 V, typ |
 |---|---|---|---|
 | iw_ibias | VDD VSS NB PB BOK | beta multiplier (8:1 with a cascode on the ratio-8 side, 3.25 MΩ rhigh), NB and PB buffered outside the loop, start-up kick, bias-ok flag | 18 nA a unit: 36 nA core, 36 nA buffers, 5 nA cascode bias, 18 nA flag |
-| iw_vref | VDD VSS NB PB BOK VREF OK | PMOS-diode drop below VDD, cascoded sink from NB in six narrow stacks that cancel most of the diode's corner shift, OK detector on its own NB copy, VREF clamp; drawn | 45 nA |
+| iw_vref | VDD VSS NB PB BOK VREF OK | PMOS-diode drop below VDD, cascoded sink from NB in four 0.5 um stacks that cancel part of the diode's corner shift, OK detector on its own NB copy, VREF clamp; drawn | 45 nA |
 | iw_divider | VDD VSS T0 T1 T2 T3 HYS EN VTAP | 20 MΩ rhigh string, 16 geometric taps, transmission-gate tree, HYS-switched segment, EN switch at the string's VSS end, compensation caps sized with rhigh's substrate capacitance | 60 nA while EN = 1 |
 | iw_comparator | VDD VSS INP INM NB PB EN GOOD | NMOS pair in moderate inversion, two stages, GOOD = 1 while INP > INM; a 0.5 nA feed from PB into the first stage's output, switched by the second's, makes it regenerative with 1.3 to 2.6 mV of hysteresis; EN = 0 cuts both stages and a weak pull-up holds GOOD at 0; drawn | 27 nA, 45 nA while GOOD = 0 |
 | iw_timer | VDD VSS NB PB GOOD OK RST_N | 18 nA into 0.52 pF, Schmitt trigger, delayed DONE, RST_N = GOOD ∧ DONE ∧ OK (GOOD is HELD at the top) | 18 nA while timing, leakage after |

@@ -747,3 +747,59 @@ mismatch samples of the startup bench at typ (a scratch copy of its row with sam
 and OK were high at the end of every sample, and the settle time ran from 3.66 to 3.93 us. With
 the planted fault `bias_flag_held_low.patch` (BOK tied low), the startup row reads 1000 us at
 typ, slow and fast on both ramps (`signoff sim` on a patched copy).
+
+## The reference sink over the kit's statistics
+Review X1: the six 0.3/18 stacks cancelled the diode's shift between the kit's mos_ss and mos_ff
+corners, which move the NMOS narrow-width threshold term (dphibw) with the wide one (dphibo) and
+NMOS with PMOS; the statistical section (mos_tt_stat) draws every term as its own gaussian. Four
+sinks were compared, each one NB unit (the W/L of the NB diode, two 2/10 in series) at about the
+same gate area, with dummies of the sink's width at the row's ends: six stacks of 0.3/9 + 0.3/9
+(32.4 um², the sink of 79861b5 to 67c3429), four of 0.5/10 + 0.5/10 (40 um²), two of 1/10 + 1/10
+(40 um²) and one of 2/10 + 2/10 (40 um², the sink of 21baace). Every figure in the table is from
+the schematic, with the rest of the circuit as at 67c3429 (the divider still centred for 0.425 V),
+each width from its own copy of the tree.
+
+| sink | 0.3 um, 6 x (0.3/9 + 0.3/9) | 0.5 um, 4 x (0.5/10 + 0.5/10) | 1 um, 2 x (1/10 + 1/10) | 2 um, 2/10 + 2/10 |
+|---|---|---|---|---|
+| code 0 trip, nine combinations, 27 C: lowest to highest (ratio) | 749.0–906.3 mV (1.210) | 702.4–918.6 mV (1.308) | 672.2–930.9 mV (1.385) | 671.1–954.4 mV (1.422) |
+| codes picked; trip after trim | 3 to 14; all nine in 920–980 mV | 2 to 15; **ff wcs 900.2 mV** at code 15 | 1 to 15; **ff typ 897.5, ff wcs 861.3 mV** | 0 to 15; **ff typ 896.0, ff wcs 859.9 mV** |
+| drop over 60 die: mean, sigma, min to max | 418.1, 16.53, 385.0–449.1 mV | 410.2, 14.60, 377.3–437.2 mV | 406.1, 13.96, 373.5–430.9 mV | 411.8, 13.97, 377.5–436.3 mV |
+| drop over 300 die: mean, sigma | 422.1, 16.82 mV | DIE300 | 408.2, 13.88 mV | 413.4, 13.85 mV |
+| sink over the NB diode's current, 60 die | 0.74–1.69 | 0.78–1.19 | 0.82–1.02 | 0.88–1.06 |
+| dead die (OK low), of 300 | 10100, 10228 | DEAD300 | 10100, 10228 | 10100, 10228 |
+| sink current, tt 1.2 V 27 C (share of the NB diode's) | 19.84 nA (1.125) | 17.29 nA (0.981) | 15.98 nA (0.907) | 17.45 nA (0.990) |
+| sink current, ss 1.08 V 0 C wcs | 7.13 nA (0.599) | 8.17 nA (0.687) | 9.30 nA (0.781) | 11.53 nA (0.969) |
+| sink current, ff 1.32 V 70 C bcs | 54.38 nA (1.737) | 40.33 nA (1.288) | 32.47 nA (1.037) | 32.04 nA (1.023) |
+| drop at typ / slow / fast | 420.8 / 430.0 / 428.8 mV | 412.2 / 436.1 / 400.4 mV | 407.5 / 442.2 / 381.8 mV | 412.8 / 452.7 / 380.7 mV |
+| assert at slow, 0.1 V/us (code; supply at RST_N low) | 1.125 us (7; 0.839 V) | 1.082 us (7; 0.857 V) | 1.039 us (6; 0.859 V) | 0.976 us (4; 0.856 V) |
+
+Commands, from each copy's root: `signoff sim benches/process.toml trim --corner NAME -j 1
+--schematic` for the nine combinations (2 to 4 min each); `signoff sim benches/vref_die.toml
+reference --samples 60 --seed 1 --schematic` (die seeds 10001 to 10060, with the typ, slow and
+fast corners; the 300-die rows with `--samples 300 --corner typ`) and `python3 benches/vref_die.py
+--summary DIR/spec`, which is `make reference-statistics`; `signoff sim signoff/por.toml brownout
+--corner slow --schematic`. The bench ramps iw_ibias and iw_vref, loaded by a comparator input,
+from 0 to 1.2 V in 10 us and averages the drop over 60–100 us with OK high throughout.
+
+What the die show. The narrow sink adds spread of its own: over the same 60 die the 0.3 um drop
+minus the 2 um drop has a sigma of 9.0 mV, the 1 um minus the 2 um 1.75 mV. With the NMOS dphibw
+held at its mean (a scratch probe; each hold shifts the random stream, so a sigma there is good to
+about 10 %) the 0.3 um sigma falls from 16.5 to 13.8 mV and the 2 um one moves little (14.0 to
+13.4 mV). Most of what is left is the PMOS diode's own global terms, which no NMOS sink follows in
+the statistics, where NMOS and PMOS are drawn apart: a lone PMOS diode at a fixed 18 nA has a
+sigma of 11.2 mV over 60 die whatever its width (0.8/20, 2/50 and 1/20 all read 11.2 to 11.3 mV),
+and with the PMOS terms held the 2 um sink's sigma is 6.5 mV. The dead die 10100 and 10228 held OK
+low with every sink (BK at 0.36 V, BOK at 2 uV, NB regulated): the old bias-ok flag of review X2,
+mended since ("The bias-ok flag on one channel width").
+
+Chosen: the 0.5 um sink. Over the die it spreads the drop almost as little as the wide sinks
+(14.6 against 14.0 mV, 16.5 mV with 0.3 um), because a 0.5 um channel moves only a little with
+the narrow-width term, and it still cancels enough of the diode's shift at the kit's corners that
+the nine combinations (1.308:1) fit the 16 codes' reach with both ends of the ±30 mV window
+(c0 from 722 to 980 mV, 1.357:1), which neither wide sink does (1.385 and 1.422). The divider is
+centred for it (`DROP = 0.407` in `ip/gen_divider.py`, from 0.425 V), and the nine combinations
+then pick codes 0 to 15 (`make process`, below), so `trim_centre`'s aim of codes 2 to 13 is
+not met: with a span of 1.308:1 there is no room for two spare codes at each end, and the
+narrow sink that leaves that room is the one that spreads the drop most over the die. The sink
+draws 0.69 of the unit at ss 0 C (0.60 with the narrow one), and the assert at slow is 1.08 us
+on the schematic against 1.13 us.
