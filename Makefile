@@ -112,7 +112,7 @@ model: deps layout
 	$(PYTHON) -m model fit-and-yield --config model/benches.toml --jobs 2 $(if $(STATISTICS),--statistics $(STATISTICS))
 
 # the sign-off and the model run first, so that every figure comes from this tree
-datasheet: signoff model
+datasheet: signoff statistics model
 	$(PYTHON) doc/gen_datasheet.py
 
 clean:

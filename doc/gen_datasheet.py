@@ -3,7 +3,7 @@
     python3 doc/gen_datasheet.py [--build build] [--out doc]
 
 Reads build/signoff/{por,iw_vref,iw_comparator}/ (spec/values.csv, report.json and the benches'
-run logs) and build/model/ (model_<corner>.json, yield.json). A missing or garbled input stops
+run logs), build/statistics/summary.md and build/model/ (model_<corner>.json, yield.json). A missing or garbled input stops
 it with an error, so the datasheet is never written from part of its sources.
 """
 import argparse
@@ -151,6 +151,25 @@ def process_source(yields):
                 f"on the corner axis) and the kit's sigmas of rhigh and cap_cmim")
     except (KeyError, IndexError, TypeError, ValueError):
         raise DatasheetError("garbled yield estimate: process spread") from None
+
+
+def read_statistics(build):
+    """make statistics' summary of the whole die: its lines from the untrimmed spread to the count"""
+    path = Path(build) / "statistics" / "summary.md"
+    if not path.is_file():
+        raise DatasheetError(f"missing statistical die {path}: run make statistics first")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# Statistical die (") or not re.search(r"\d+ of \d+ die fail", lines[-1]):
+        raise DatasheetError(f"garbled statistical die {path}")
+    body = []
+    for line in lines[1:]:
+        if re.fullmatch(r"[A-Z][^:]*: \d+", line):
+            line = "- " + line
+        elif line.startswith("- "):
+            line = "  " + line
+        if line.strip() or (body and body[-1].strip()):
+            body.append(line)
+    return lines[0][2:], body
 
 
 def number(value, digits=3):
@@ -320,6 +339,7 @@ def compose(build, out, source_commit):
     pending = pending_keys(ROOT / "signoff" / "pending")
     rows = rows_of("signoff/por.toml")
     model, yields = read_model(build)
+    statistics = read_statistics(build)
     trims = trim_points(run)
     strobe = {c: bench_figures(run, "strobe", c, ["iq_na", "period_us", "window_us", "sag_latency_us",
                                                   "logic_leak_mode0_na", "logic_leak_mode1_na"])
@@ -432,6 +452,12 @@ def compose(build, out, source_commit):
               f"{summary['fall_max'] * 1e3:.1f} mV, {yields['failures']} failing samples (by first cause: "
               f"{cause_text}). Untrimmed (code 8, typ,",
               f"27 C, mismatch alone): sigma {yields['untrimmed']['sigma'] * 1e3:.2f} mV.", "",
+              "## Whole die", "",
+              "`make statistics` (`signoff sim benches/statistics.toml statistics --samples 100 --seed 1 -j 6`,",
+              "then `python3 benches/statistical.py --summary build/statistics --expect 100`) draws whole die",
+              "from the kit's process-statistics sections for MOS, rhigh and cap_cmim with mismatch, one seed a",
+              "die, trims each on the **core extracted** circuit at 27 C and keeps the code at 0 and 70 C.",
+              f"{statistics[0]}:", ""] + statistics[1] + ["",
               "## Curves", "",
               "![falling trip against temperature](trip_temperature.png)", "",
               "![falling trip against code](trip_code.png)", "",

@@ -56,3 +56,18 @@ def test_process_source_of_the_yield():
     for garbled in ({"process": {"source": "guess"}}, {"process": {"source": "statistics", "die": 3}}):
         with pytest.raises(datasheet.DatasheetError, match="garbled"):
             datasheet.process_source(garbled)
+
+
+def test_statistics_summary_read_and_refused(tmp_path):
+    folder = tmp_path / "statistics"
+    with pytest.raises(datasheet.DatasheetError, match="missing statistical die"):
+        datasheet.read_statistics(tmp_path)
+    folder.mkdir()
+    (folder / "summary.md").write_text((ROOT / "tests/cases/statistics_summary.md").read_text())
+    title, lines = datasheet.read_statistics(tmp_path)
+    assert title == "Statistical die (3, seeds 10001-10003)"
+    assert lines[-1] == "1 of 3 die fail: seeds 10002."
+    (folder / "summary.md").write_text("\n".join((ROOT / "tests/cases/statistics_summary.md").read_text().splitlines()[:-1]))
+    with pytest.raises(datasheet.DatasheetError, match="garbled"):
+        datasheet.read_statistics(tmp_path)
+

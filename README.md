@@ -54,43 +54,45 @@ oscillator. OK, the timer and the reset driver stay on in both modes.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit c3e7fbc (2026-12-26), which ran `make layout`
+Figures from `.ci/run` on a clean clone of commit 4441ec0 (2026-12-26), which ran `make layout`
 and `signoff run` on each configuration, with iw_vref and iw_comparator extracted from their
 drawn layouts and iw_ibias, iw_divider, iw_timer, iw_osc and iw_strobe (the flow's synthesised
 netlist over the kit's standard cells) simulated as schematics with estimated wire loads
 between the cells; signoff's table calls such a run "schematic", because not every cell is
 drawn. The model's row compares the model with these transistors. The trim code is found at
-27 C for each process corner (codes 9, 8 and 8 at typ, slow and fast) and kept at the corner's
+27 C for each process corner (codes 7, 4 and 10 at typ, slow and fast) and kept at the corner's
 supply and temperature. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast
-(ff, 1.32 V, 70 C). iw_vref and iw_comparator end in SIGNOFF PASS. por ended in **SIGNOFF FAIL**:
-the function row misses 2 of its 6 checks at slow, where both brown-outs assert RST_N at 0.7986 V
-against the bench's 0.8 V (1.51 us after the supply passes 0.95 V), most likely because the
-regenerative comparator is slower to fall (not isolated by a run); that row is now in `signoff/pending`, and no `.ci/run` was made on
-the commit that lists it. crossings ended in SIGNOFF OPEN (the start-up row at ss_cold_high,
-pending).
+(ff, 1.32 V, 70 C). por, iw_vref and iw_comparator end in **SIGNOFF PASS**; crossings ends in
+SIGNOFF OPEN (the start-up row at ss_cold_high, pending).
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
-| falling trip after trim | 920–980 mV | 957.1 mV | 963.1 mV | 955.5 mV |
-| hysteresis | 60–140 mV | 83.9 mV | 85.8 mV | 82.3 mV |
-| reset hold, 10 us ramp, worst of codes 0 and 15 | ≤ 10 % | 0.0081 % | 7.3 % | 0.0044 % |
-| reset hold, 1 ms ramp, worst of codes 0 and 15 | ≤ 10 % | 0.00034 % | 0.00094 % | 0.0028 % |
-| release after 1.15 V, 10 us ramp, latest of codes 0 and 15 | 5–50 us | 22.1 us | 36.7 us | 11.5 us |
-| assert at 0.1 V/us | ≤ 3 us | 1.27 us | 1.68 us | 0.85 us |
-| quiescent current at 1.2 V, MODE = 0 | ≤ 500 nA | 240.3 nA | – | 499.5 nA (project row iq_fast) |
-| untrimmed trip sigma, 30 samples, code 8 | ≤ 15 mV | 9.41 mV | – | – |
+| falling trip after trim | 920–980 mV | 947.4 mV | 955.5 mV | 962.5 mV |
+| hysteresis | 60–140 mV | 83.2 mV | 85.1 mV | 83.1 mV |
+| reset hold, 10 us ramp, worst of codes 0 and 15 | ≤ 10 % | 0.0079 % | 7.3 % | 0.0045 % |
+| reset hold, 1 ms ramp, worst of codes 0 and 15 | ≤ 10 % | 0.00035 % | 0.00096 % | 0.0028 % |
+| release after 1.15 V, 10 us ramp, latest of codes 0 and 15 | 5–50 us | 22.3 us | 37.5 us | 11.2 us |
+| assert at 0.1 V/us | ≤ 3 us | 1.31 us | 1.59 us | 0.90 us |
+| quiescent current at 1.2 V, MODE = 0 | ≤ 500 nA | 242.4 nA | – | 482.7 nA (project row iq_fast) |
+| untrimmed trip sigma, 30 samples, code 8 | ≤ 15 mV | 8.48 mV | – | – |
 | dips at 1.08 V, 150 mV / 100 ns at 1 MHz (stretch) | ≥ 10 % | 99.8 % | 99.7 % | 99.8 % |
-| trip drift at 0 / 70 C (stretch) | ±15 mV | +0.6 / -0.6 mV | +5.2 / -8.9 mV | -6.0 / +13.0 mV |
-| function, whole sequence, MODE = 0 | 0 misses | 0 | **2** (pending) | 0 |
-| start-up settle after 0.9 V, 10 us ramp | ≤ 5 us | 3.62 us | 4.74 us | 3.33 us |
+| trip drift at 0 / 70 C (stretch) | ±15 mV | +3.0 / -4.4 mV | +6.4 / -11.0 mV | -3.2 / +9.2 mV |
+| function, whole sequence, MODE = 0 | 0 misses | 0 | 0 | 0 |
+| start-up settle after 0.9 V, 10 us ramp | ≤ 5 us | 3.86 us | 4.93 us | 3.51 us |
 | start-up settle after 0.9 V, 1 ms ramp | ≤ 5 us | 0 us | 0 us | 0 us |
-| model against transistors, falling trip | ±10 mV | -1.45 mV | -1.25 mV | -1.58 mV |
+| model against transistors, falling trip | ±10 mV | -1.47 mV | -1.25 mV | -1.58 mV |
 | logic bench failures / reset test unknown outputs | 0 / 0 | 0 / 0 | – | – |
 | flow: route violations, setup / hold slack (slow and fast, 5 % derate) | 0, ≥ 0 ns | 0, 999.9 / 14.85 ns | – | – |
 | 100 ms ramp: reset hold until GOOD (project row) | ≤ 10 % | 0.00027 % | 5.8e-05 % | 0.0028 % |
-| 100 ms ramp: release after GOOD's last rising edge (project row) | 5–50 us | 17.6 us | 29.7 us | 8.8 us |
-| 100 ms ramp: GOOD against the static rising trip (project row) | ±5 mV | -1.0 mV | -1.5 mV | -0.8 mV |
+| 100 ms ramp: release after GOOD's last rising edge (project row) | 5–50 us | 17.5 us | 29.6 us | 8.8 us |
+| 100 ms ramp: GOOD against the static rising trip (project row) | ±5 mV | -1.1 mV | -1.5 mV | -0.9 mV |
 | 100 ms ramp: GOOD's rising edges through half the supply (project row) | exactly 1 | 1 | 1 | 1 |
+
+The function row is met at slow by a thin margin: its two brown-outs pull RST_N low at a supply
+of 0.8001 and 0.8002 V, against the bench's 0.8 V (0.819 V at fast, 0.873 V at typ), 1.50 us after
+the supply passes 0.95 V. It missed at 0.7986 V with the narrow sink of c3e7fbc; the 0.5 um sink
+draws more at ss and 0 C, so VREF follows the 0.1 V/us fall a little better (design review X3,
+which stays open for its own repair).
 
 The start-up figure of 0 on the 1 ms ramp means that the bias and the drop were settled before
 the supply reached 0.9 V. On the 10 us ramp GOOD rises late rather than early, because the
@@ -100,37 +102,59 @@ reference is valid only about 4 us after the supply passes 0.9 V; the release, t
 0.4 V, where the reset driver's pull-down is in weak inversion, and RST_N now also drives
 iw_strobe's latch and gate (a probe run of the ramp bench's deck on the CI run of ce0864f showed
 RST_N at 30 mV at 0.40 V and below 1 mV from 0.42 V); the coupling through those inputs is the
-likely cause and was not traced further. The always-on current at fast (ff, 70 C, 1.2 V)
-includes 32 nA of logic leakage.
+likely cause and was not traced further (design review W4). The always-on current at fast (ff,
+70 C, 1.2 V) includes about 32 nA of logic leakage.
 
-The untrimmed row's 30 samples read 9.41 mV on c3e7fbc. `make mismatch` (the same row on 200
-samples, seed 7) was started on that circuit and stopped at 87 of 200 samples to leave the
-machine to CI and the model, so it was not rerun on this design; its last full run (σ = 8.93 mV)
-was on commit 5b4b6f8, before the reference's redesign.
+The untrimmed row's 30 samples read 8.48 mV on 4441ec0. `make mismatch` (the same row on 200
+samples, seed 7) was not rerun on this design; its last full run (σ = 8.93 mV) was on commit
+5b4b6f8, before the reference's redesign.
+
+### Whole die of the kit's process statistics
+
+`make statistics` (`signoff sim benches/statistics.toml statistics --samples 100 --seed 1 -j 6`,
+then `python3 benches/statistical.py --summary build/statistics --expect 100`) draws 100 whole die,
+seeds 10001 to 10100, from the kit's process-statistics sections for MOS, rhigh and cap_cmim
+together with each model's mismatch (`benches/die.py`), runs six die side by side, trims each
+with the core extracted at 27 C by the trim bench's own search, and keeps the code at 0 and 70 C,
+where it also checks that OK rises. On commit f814d72 (the circuit and benches of 4441ec0) it took
+72 min of wall time on 8 cores shared with the model's runs and CI:
+
+| figure | result |
+|---|---|
+| die that no code trims to 950 ± 30 mV at 27 C | 0 of 100 |
+| die whose OK never rises (27, 0 or 70 C) | 0 of 100 |
+| die whose trimmed trip leaves 920–980 mV at 0 or 70 C | 0 of 100 (farthest 973.3 mV, seed 10100 at 70 C) |
+| untrimmed trip, code 8, 27 C: mean, sigma | 963.1 mV, 35.37 mV |
+| the drop where GOOD falls, code 8, 27 C: mean, sigma | 412.6 mV, 14.66 mV |
+
+The untrimmed sigma here is the process's and the mismatch's together, which the trim takes out;
+the specification's untrimmed row is mismatch alone. Seed 10100 is one of the two die that the
+old bias-ok flag held in reset for ever (design review X2); it now trims to code 3. The reference
+alone on the same kind of die is `make reference-statistics` (60 die, schematic, the drop's
+sigma and the dead die; `benches/vref_die.py`), which chose the sink (design notes, "The
+reference sink over the kit's statistics").
 
 ### The strobed brown-out mode
 
 Project rows of `signoff/por.toml` on the same run, whole circuit with MODE = 1 (strobe bench)
 and iw_osc biased by iw_ibias (iw_osc bench); schematic, with the drawn core extracted.
 
-The table below is from the CI run of d2a23a5, before this issue's changes to the reference and
-the comparator; the same rows from the run of c3e7fbc (all met) are in `doc/datasheet.md`.
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
-| power-up in MODE = 1: release after GOOD | 5–50 us | 19.2 us | 30.0 us | 10.4 us |
+| power-up in MODE = 1: release after GOOD | 5–50 us | 19.1 us | 30.0 us | 18.5 us |
 | rising edges of RST_N to 100 us after release (T2) | exactly 1 | 1 | 1 | 1 |
 | lowest RST_N at 1.00 V, first window (S2) | ≥ 90 % | 100.00 % | 100.00 % | 100.00 % |
 | lowest RST_N at 1.00 V, after windows at the supply (S2) | ≥ 90 % | 100.00 % | 100.00 % | 100.00 % |
 | 1 mV/us sag: latency over period + window (T1) | ≤ 1 | 0.18 | 0.50 | 0.50 |
-| supply parked at 0.80 V: highest RST_N (T1) | ≤ 10 % | 5e-06 % | 2e-06 % | 0.0001 % |
+| supply parked at 0.80 V: highest RST_N (T1) | ≤ 10 % | 5e-06 % | 2e-06 % | 0.00015 % |
 | sag to 0.5 V in an off phase, back to 0.93 V: highest RST_N (T3) | ≤ 10 % | 0.0001 % | 0.0003 % | 0.0008 % |
-| mean supply current over a period, MODE = 1 (T4) | ≤ 500 nA | 169.0 nA | 101.1 nA | 417.1 nA |
+| mean supply current over a period, MODE = 1 (T4) | ≤ 500 nA | 170.4 nA | 103.0 nA | 410.8 nA |
 | iw_osc window | ≥ 30 us (≥ 65 us slow) | 73.3 us | 104.0 us | 43.0 us |
-| iw_osc period | 400–2500 us | 996 us | 1394 us | 589 us |
+| iw_osc period | 400–2500 us | 996 us | 1395 us | 589 us |
 | iw_osc period over window | 10–20 | 13.6 | 13.4 | 13.7 |
 | iw_osc first period against later | ±20 % | -0.24 % | -0.19 % | -0.30 % |
-| iw_osc stop, RUN falling to CK low | ≤ 1 us | 0.00021 us | 0.006 us | 0.00068 us |
+| iw_osc stop, RUN falling to CK low | ≤ 1 us | 0.00020 us | 0.00032 us | 0.00068 us |
 | iw_osc running / stopped, typ | ≤ 5 nA / ≤ 100 pA | 3.77 nA / 58 pA | – | – |
 | iw_osc CK during a 10 us ramp with RUN = 0 | ≤ 10 % | 1.33 % | 2.13 % | 1.23 % |
 
@@ -146,15 +170,15 @@ Current table, at each corner's own supply and temperature unless noted (nA):
 
 | line | typ | slow | fast | from |
 |---|---|---|---|---|
-| whole circuit, MODE = 0, 1.2 V, released (rows iq, iq_fast) | 240.8 | – | 488.7 | iq bench |
-| whole circuit, MODE = 1, mean over one period (row strobe_iq) | 169.0 | 101.1 | 417.1 | strobe bench |
+| whole circuit, MODE = 0, 1.2 V, released (rows iq, iq_fast) | 242.4 | – | 482.7 | iq bench |
+| whole circuit, MODE = 1, mean over one period (row strobe_iq) | 170.4 | 103.0 | 410.8 | strobe bench |
 | iw_strobe leakage, MODE = 0, released | 1.05 | 0.08 | 32.2 | strobe bench, logic alone |
 | iw_strobe leakage, MODE = 1, off phase | 1.31 | 0.09 | 45.7 | strobe bench, logic alone |
 | iw_osc running, mean over one period | 3.77 | 1.81 | 11.9 | iw_osc bench |
 | iw_osc stopped | 0.058 | 0.013 | 1.92 | iw_osc bench |
 
-The strobed current at typ is 169 nA against the plan's aim of 150 nA; the always-on part
-(bias 87 nA, reference 45 nA, timer and logic) is most of it.
+The strobed current at typ is 170 nA against the plan's aim of 150 nA; the always-on part
+(bias about 95 nA, reference 45 nA, timer and logic) is most of it.
 
 ### The model and its yield
 
@@ -162,8 +186,8 @@ The model (`model/`) writes the falling trip as (drop(T, V) − offset(T)) / (1 
 rising trip with the ratio of the string with its hysteresis segment in, the drop's temperature
 curve fitted at 0, 27 and 70 C, and the comparator's edges. Its command bench `model` fits it at
 each corner from block runs in the same run and simulates the whole circuit at the code that the
-model picks: the model's falling trip lies 1.45, 1.25 and 1.58 mV below the transistors' (typ,
-slow, fast; row model_trip, ±10 mV; CI run of c3e7fbc). The trip's noise is an estimate from `.noise` of the
+model picks: the model's falling trip lies 1.47, 1.25 and 1.58 mV below the transistors' (typ,
+slow, fast; row model_trip, ±10 mV; CI run of 4441ec0). The trip's noise is an estimate from `.noise` of the
 reference, the tap and the comparator, integrated over the comparator's first-stage bandwidth,
 with the comparator held half a mV inside its high state: 0.6 to 2.7 mV rms on the supply over
 the nine process combinations of `make model`.
@@ -173,39 +197,46 @@ build/statistics/fit.json`, seed 7) fits the model from block runs at the nine c
 MOS corner and passives and at two more with cap_cmim alone, and draws 2,000 samples. The
 process is three variables, the MOS corner and rhigh's and cap_cmim's sheet values, on axes with
 the kit's corners at ±3; every fitted figure is interpolated through the runs (quadratic in each
-variable, with the cross terms).
-rhigh and cap_cmim are drawn with the kit's statistical sigmas (0.9996 and 0.99 on those axes),
-and the MOS variable's mean and sigma come from the statistical die of `make statistics`: their
-untrimmed trip, less the model's own mismatch and passives, over the model's slope of that trip
-per unit of the MOS variable (`model/spread.py`); die with OK low or a trip not found fail their
-share of the samples. The run that follows, on c3e7fbc, predates this and drew all three
-N(0,1).
+variable, with the cross terms). rhigh and cap_cmim are drawn with the kit's statistical sigmas
+(0.9996 and 0.99 on those axes), and the MOS variable's mean and sigma come from the die of
+`make statistics`: their untrimmed trip, less the model's own mismatch and passives, over the
+model's slope of that trip per unit of the MOS variable (`model/spread.py`); die with OK low or a
+trip not found fail their share of the samples. `make model STATISTICS=` draws the old way, each
+variable N(0, 1).
 Each sample also draws a supply in 1.08 to 1.32 V, a temperature in 0 to 70 C, noise, and the
-mismatch of its own MOS corner: 100 block samples at each of ss, tt and ff give σ of the drop
-2.39, 2.63 and 2.90 mV, of the comparator's edge 2.97, 2.61 and 2.17 mV and of the tap
-ratio 437 ppm at tt, with 0, 0 and 0 samples whose reference was not in regulation. Each
-sample's code is picked on its own trips at 27 C by the trim bench's own search, so a sample
-that no code brings inside 0.95 V ± 30 mV, or whose rising trip lies above its supply, fails.
-On the circuit of commit c3e7fbc: 0 failing samples in 2,000 (100.00 % pass; by first cause:
-none), trips after trim from 936.4 to 962.2 mV, codes 4 to 14 picked. Untrimmed at code 8
-(tt, 27 C, mismatch alone) the model reads σ = 8.26 mV. The fitted figures, the failures
-by cause and by process region, and the picked codes are in `build/model/yield.md`;
-`tests/test_model.py` holds a sample outside the trim's reach and one never released, and
-requires both to count as failures.
-The trim's reach now ends 5.70σ of the process from its centre (3.29σ on the circuit of
-21baace, which the previous three-point draw could not see: review W2). `make model` took
-3451 s of wall time for 344 ngspice runs, two at a time, on a machine shared with CI.
+mismatch of its own MOS corner. Each sample's code is picked on its own trips at 27 C by the trim
+bench's own search, so a sample that no code brings inside 0.95 V ± 30 mV, or whose rising trip
+lies above its supply, fails; `tests/test_model.py` holds a sample outside the trim's reach and
+one never released, and requires both to count as failures.
+
+On the circuit of commit f814d72 (that of 4441ec0) the block runs were made by `python3 -m model
+fit-and-yield --config model/benches.toml --jobs 2` (3291 s of wall time for 344 ngspice runs,
+two at a time, on a machine shared with `make statistics` and CI), whose draw used the kit's
+corners, and the draw was then made again on the stored fit with the die of `make statistics`
+(`python3 -m model yield --config model/benches.toml --statistics build/statistics/fit.json`);
+together they are what `make model` runs. 100 block samples at each of ss, tt and ff give σ of
+the drop 2.70, 2.83 and 2.96 mV, of the comparator's edge 3.11, 2.75 and 2.29 mV and of the tap
+ratio 452 ppm, with no sample whose reference was not in regulation. The die put the MOS
+variable at a mean of +0.04 and a sigma of 1.07 (the kit's ss and ff corners lie 2.8 sigma of
+the die from the mean), and the model's untrimmed trip over that draw (mean 963.6 mV, sigma
+34.86 mV) matches the die's (963.1 and 35.37 mV). Result: 0 failing samples in 2,000 (100.00 %
+pass; fewer than 0.15 % fail at 95 % confidence), trips after trim from 934.1 to 964.9 mV,
+codes 0 to 15 picked (7 the most often). The trim's reach ends 4.01σ of the drawn process from
+its centre. With the kit's corners as ±3σ instead, the same fit reads 0 failures as well, with
+the reach 4.29σ out. Untrimmed at code 8 (tt, 27 C, mismatch alone) the model reads σ = 9.18 mV.
+The fitted figures, the failures by cause and by process region, and the picked codes are in
+`build/model/yield.md`.
 
 ### The datasheet
 
-`make datasheet` runs the sign-off and the model and writes `doc/datasheet.md` and its curves
-(`doc/trip_temperature.png`, `doc/trip_code.png`, `doc/corners.png`) with `doc/gen_datasheet.py`;
-each figure there is marked model, schematic, core extracted, extracted or logic and flow, and
-the page names its runs and commit. On the clean clone of d2a23a5 the sign-off and model steps of
-`make datasheet` ran (36 min) but its last step stopped: that commit's generator did not take
-the logic rows' netlist label ("configured") nor the run folders' names for 'at' points. The
-committed datasheet was written by the mended generator of the next commit from that clone's
-runs (`python3 doc/gen_datasheet.py --build <clone>/build --commit d2a23a5`).
+`make datasheet` runs the sign-off, `make statistics` and the model and writes `doc/datasheet.md`
+and its curves (`doc/trip_temperature.png`, `doc/trip_code.png`, `doc/corners.png`) with
+`doc/gen_datasheet.py`; each figure there is marked model, schematic, core extracted, extracted
+or logic and flow, and the page names its runs and commit. The standalone `make datasheet` was
+not run on this design: the committed datasheet was written by `python3 doc/gen_datasheet.py
+--build <clone>/build` from the sign-off folders of the `.ci/run` of 4441ec0, with the
+statistics summary and the model's folder of the runs above (f814d72, the same circuit) copied
+into that build folder.
 
 ### The drawn core
 
@@ -304,15 +335,13 @@ widths never rose on that die (design notes, "The bias-ok flag on one channel wi
 
 ### The whole of CI
 
-`.ci/run` on a clean clone of commit c3e7fbc, with the shared folder beside it and an empty HOME,
-on 8 cores shared with `make model`, `make crossings` and part of `make mismatch`, took 61 min of
-wall time and 174 CPU-minutes (the shell's `time`; the script stopped before printing its own
-wall time, because `make test` failed): pytest (103 tests passed), `make layout`, then
-`signoff run` on crossings (SIGNOFF OPEN: the start-up row at ss_cold_high, pending), iw_comparator
-and iw_vref (both SIGNOFF PASS, each with its layout fault caught) and por (SIGNOFF FAIL: 37 of
-38 rows met, the function row missed at slow; the planted faults in the timer, in the divider's
-hysteresis segment and in iw_strobe's RTL caught). The function row is now listed in
-`signoff/pending`; CI was not rerun on the commit that lists it. The strobe bench at slow sets the
+`.ci/run` on a clean clone of commit 4441ec0, with the shared folder beside it and an empty HOME,
+on 8 cores shared with `make statistics` and the model's block runs, took 3434 s of wall time
+(57 min) and 180 CPU-minutes (the shell's `time`), and exited 0: pytest (143 tests passed),
+`make layout`, then `signoff run` on crossings (SIGNOFF OPEN: the start-up row at ss_cold_high,
+pending, 5.29 us; x2_narrow, trip and hysteresis at ss_fastpass and ff_slowpass met),
+iw_comparator and iw_vref (both SIGNOFF PASS, each with its layout fault caught) and por (SIGNOFF
+PASS: 38 of 38 rows met, its four planted faults caught). The strobe bench at slow sets the
 run's length.
 
 The planted faults, each a patch that signoff applies to a copy:
@@ -320,19 +349,20 @@ The planted faults, each a patch that signoff applies to a copy:
 | fault | slip | caught by |
 |---|---|---|
 | `timer_discharge_polarity.patch` | the timer's discharge switch is driven by START, not its complement, so reset is never released | row function_typ |
-| `divider_hysteresis_piece.patch` | a piece of the hysteresis segment ends on the string's bottom, halving the segment; the model's hysteresis moves from 75.1 to 39.3 mV (model bench's block part, typ) | row hysteresis (39.2 to 45.7 mV over the corners) |
+| `divider_hysteresis_piece.patch` | a piece of the hysteresis segment ends on the string's bottom, halving the segment; the model's hysteresis moves from 75.1 to 39.3 mV (model bench's block part, typ) | row hysteresis (46.6 to 49.2 mV over the corners) |
 | `strobe_held_reset_zero.patch` | iw_strobe's register is reset to 0, not set to 1; with this logic the node then never releases | row logic_bench |
 | `comparator_pair_crossed.patch` | in iw_comparator's layout one half of the INP side takes INM | LVS of iw_comparator |
 | `vref_cascode_gate.patch` | in iw_vref's layout the sink cascode's gate goes to NB | LVS of iw_vref |
-| `bias_flag_held_low.patch` | the bias-ok buffer's output PMOS has its source on VSS, so BOK never rises, OK stays low and VREF stays clamped | row startup (1000 us, the bench's miss, at typ, slow and fast on both ramps; `signoff sim` on a patched copy, not yet in a CI run) |
+| `bias_flag_held_low.patch` | the bias-ok buffer's output PMOS has its source on VSS, so BOK never rises, OK stays low and VREF stays clamped | row startup (1000 us, the bench's miss, at typ, slow and fast on both ramps) |
 
-Open items, all in `signoff/pending`, which CI prints: the crossings of passives against
-transistors put the trim out of reach and the start-up at ss, 0 C, 1.32 V misses by 0.09 us
-(above, one attempt each); iw_ibias draws about 95 nA against the specification's about 30 nA,
-36 of it in the output buffers that keep the start-up row met and 18 in the bias-ok flag. The specification also asks for two of
-the kit's rules (LU.b and the wide-metal spacing) measured by a script of the project's own. The
-sign-off's DRC runs the kit's main and maximal decks, which hold both rules, and the project
-writes no second check of what its sign-off checks; the item stays open as `rule_scripts`.
+Open items, all in `signoff/pending`, which CI prints: the start-up at ss, 0 C, 1.32 V misses by
+0.29 us (crossings, above); the nine corner combinations pick codes 0 to 15 rather than the aimed 2
+to 13 (`trim_centre`, above); iw_ibias draws about 95 nA against the specification's about 30 nA,
+36 of it in the output buffers that keep the start-up row met and 18 in the bias-ok flag; the
+oscillator's window has no figure at ss_hot. The specification also asks for two of the kit's
+rules (LU.b and the wide-metal spacing) measured by a script of the project's own. The sign-off's
+DRC runs the kit's main and maximal decks, which hold both rules, and the project writes no second
+check of what its sign-off checks; the item stays open as `rule_scripts`.
 
 ## Ports
 
@@ -395,10 +425,12 @@ statistics` draws 100 whole die from the kit's process statistics with mismatch 
 six at a time), trims each at 27 C with the trim bench's search, keeps the code at 0 and 70 C,
 and lists the die out of the trim's reach, with OK low, or outside 920–980 mV
 (`benches/statistics.toml`, `benches/statistical.py`; `build/statistics/summary.md` and the
-model's `fit.json`), `make model` fits the model over the MOS corner and the passives and runs
+model's `fit.json`), `make reference-statistics` runs the reference alone on 60 such die
+(schematic; the drop's sigma, the sink's share of the unit and the dead die; `benches/vref_die.toml`),
+`make model` fits the model over the MOS corner and the passives and runs
 its 2,000-sample yield estimate over the process spread of `make statistics`
 (`build/model/yield.md`; `make model STATISTICS=` falls back to the kit's corners at 3σ), and
-`make datasheet` runs the sign-off and the model and
+`make datasheet` runs the sign-off, `make statistics` and the model and
 collects every figure into `doc/datasheet.md` and its curves (`doc/gen_datasheet.py`). These are
 too long for CI; their results are recorded here. CI runs the crossings' project rows that came
 close (`signoff/crossings.toml`).
@@ -427,7 +459,7 @@ because the string's compensation caps recharge at each window's start.
 | `flow/` | the stock OpenROAD flow's configuration, constraints and script for iw_strobe, and the SPICE writer |
 | `model/` | the trip model (`trip.py`), its measurements, the process interpolation (`process.py`), the process spread from the statistical die (`spread.py`), the yield estimate, and `benches.toml` for `make model` |
 | `layout/` | one gdstk script a drawn cell, and `render.py` for the pictures in `doc/` |
-| `benches/` | ngspice decks, the trim pick that they include (`trim_pick.inc`), the command benches (`trim.py`, `model.py`, `logic.py`, `statistical.py`), the crossings configuration for `make crossings`, `process.toml` for `make process`, `statistics.toml` and the die library writer `die.py` for `make statistics` |
+| `benches/` | ngspice decks, the trim pick that they include (`trim_pick.inc`), the command benches (`trim.py`, `model.py`, `logic.py`, `statistical.py`, `vref_die.py`), the crossings configuration for `make crossings`, `process.toml` for `make process`, `statistics.toml` and the die library writer `die.py` for `make statistics`, `vref_die.toml` and `vref_die.py` for `make reference-statistics` |
 | `sizing/` | the EKV sizing tool and `devices.toml`, the choice of ID, IF and L for every device |
 | `signoff/` | `por.toml`, the locked limits `por.limits.toml`, `iw_vref.toml`, `iw_comparator.toml`, `crossings.toml` (the crossings' project rows, run by CI), and `pending` |
 | `tests/` | pytest tests and the Icarus benches (`logic/`); `cases/` holds the inputs they write; `faults/` the planted faults |

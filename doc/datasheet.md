@@ -13,9 +13,9 @@ reference and the comparator extracted from their drawn layouts and the other ce
 schematics with estimated wire loads; the sign-off's own table calls this schematic),
 **extracted** (a drawn cell alone), **schematic**, **logic and flow**, or **model**. The runs:
 `make layout && signoff run
-signoff/por.toml` (signoff 1.6c, verdict FAIL),
+signoff/por.toml` (signoff 1.6c, verdict PASS),
 `signoff run signoff/iw_vref.toml` and `signoff/iw_comparator.toml`, and `make model`, on commit
-c3e7fbc, collected 2026-12-26.
+4441ec0 (its .ci/run; make statistics and the model's block runs on f814d72, the same circuit and benches), collected 2026-12-26.
 
 ## Pins
 
@@ -46,46 +46,46 @@ with an 'at' point (ramp time, temperature) have a line each.
 
 | row | limit | unit | least | typ | greatest | from | state |
 |---|---|---|---|---|---|---|---|
-| trip_fall | 920 to 980 | mV | 955 | 957 | 963 | core extracted | met |
-| hysteresis | 60 to 140 | mV | 82.3 | 83.8 | 85.8 | core extracted | met |
-| reset_hold, tramp=10u | ≤ 10 | % | 0.00438 | 0.00812 | 7.29 | core extracted | met |
-| reset_hold, tramp=1m | ≤ 10 | % | 0.000342 | 0.000342 | 0.00282 | core extracted | met |
-| release, tramp=10u | 5 to 50 | us | 11.5 | 22.1 | 36.7 | core extracted | met |
-| assert | ≤ 3 | us | 0.846 | 1.27 | 1.68 | core extracted | met |
-| iq | ≤ 500 | nA | 240 | 240 | 240 | core extracted | met |
-| untrimmed_spread, sigma of 30 samples | ≤ 15 | mV | 9.41 | 9.41 | 9.41 | core extracted | met |
+| trip_fall | 920 to 980 | mV | 947 | 947 | 963 | core extracted | met |
+| hysteresis | 60 to 140 | mV | 83 | 83.2 | 85.1 | core extracted | met |
+| reset_hold, tramp=10u | ≤ 10 | % | 0.00446 | 0.00791 | 7.29 | core extracted | met |
+| reset_hold, tramp=1m | ≤ 10 | % | 0.000345 | 0.000345 | 0.00279 | core extracted | met |
+| release, tramp=10u | 5 to 50 | us | 11.2 | 22.3 | 37.5 | core extracted | met |
+| assert | ≤ 3 | us | 0.901 | 1.31 | 1.59 | core extracted | met |
+| iq | ≤ 500 | nA | 242 | 242 | 242 | core extracted | met |
+| untrimmed_spread, sigma of 30 samples | ≤ 15 | mV | 8.48 | 8.48 | 8.48 | core extracted | met |
 | dips | ≥ 10 | % | 99.7 | 99.8 | 99.8 | core extracted | met (stretch) |
-| trip_drift, temp=0 | -15 to 15 | mV | -5.98 | 0.6 | 5.23 | core extracted | met (stretch) |
-| trip_drift, temp=70 | -15 to 15 | mV | -8.92 | -0.64 | 13 | core extracted | met (stretch) |
+| trip_drift, temp=0 | -15 to 15 | mV | -3.2 | 2.96 | 6.38 | core extracted | met (stretch) |
+| trip_drift, temp=70 | -15 to 15 | mV | -11 | -4.44 | 9.23 | core extracted | met (stretch) |
 | function_typ | ≤ 0 |  | 0 | 0 | 0 | core extracted | met |
-| function | ≤ 0 |  | 0 | 0 | 2 | core extracted | missed, pending |
-| startup, tramp=10u | ≤ 5 | us | 3.33 | 3.62 | 4.74 | core extracted | met |
+| function | ≤ 0 |  | 0 | 0 | 0 | core extracted | met |
+| startup, tramp=10u | ≤ 5 | us | 3.51 | 3.86 | 4.93 | core extracted | met |
 | startup, tramp=1m | ≤ 5 | us | 0 | 0 | 0 | core extracted | met |
-| model_trip | -10 to 10 | mV | -1.58 | -1.45 | -1.25 | core extracted | met |
+| model_trip | -10 to 10 | mV | -1.58 | -1.47 | -1.25 | core extracted | met |
 | logic_bench | ≤ 0 |  | 0 | 0 | 0 | logic and flow | met |
 | logic_reset | ≤ 0 |  | 0 | 0 | 0 | logic and flow | met |
 | flow_route | ≤ 0 |  | 0 | 0 | 0 | logic and flow | met |
 | flow_setup | ≥ 0 | ns | 1.00e+03 | 1.00e+03 | 1.00e+03 | logic and flow | met |
 | flow_hold | ≥ 0 | ns | 14.9 | 14.9 | 14.9 | logic and flow | met |
 | slow_ramp_hold | ≤ 10 | % | 5.83e-05 | 0.000268 | 0.00282 | core extracted | met |
-| slow_ramp_release | 5 to 50 | us | 8.76 | 17.6 | 29.7 | core extracted | met |
+| slow_ramp_release | 5 to 50 | us | 8.81 | 17.5 | 29.6 | core extracted | met |
 | slow_ramp_good_edges | 1 to 1 |  | 1 | 1 | 1 | core extracted | met |
-| slow_ramp_good | -5 to 5 | mV | -1.5 | -1.04 | -0.849 | core extracted | met |
-| iq_fast | ≤ 500 | nA | 500 | – | 500 | core extracted | met |
-| strobe_release | 5 to 50 | us | 18.4 | 19.2 | 30 | core extracted | met |
+| slow_ramp_good | -5 to 5 | mV | -1.49 | -1.06 | -0.917 | core extracted | met |
+| iq_fast | ≤ 500 | nA | 483 | – | 483 | core extracted | met |
+| strobe_release | 5 to 50 | us | 18.5 | 19.1 | 29.9 | core extracted | met |
 | strobe_release_edges | 1 to 1 |  | 1 | 1 | 1 | core extracted | met |
 | strobe_hold_first | ≥ 90 | % | 100 | 100 | 100 | core extracted | met |
 | strobe_hold_later | ≥ 90 | % | 100 | 100 | 100 | core extracted | met |
 | strobe_sag_latency | ≤ 1 |  | 0.183 | 0.183 | 0.504 | core extracted | met |
-| strobe_parked | ≤ 10 | % | 1.59e-06 | 5.06e-06 | 0.000145 | core extracted | met |
+| strobe_parked | ≤ 10 | % | 1.59e-06 | 5.08e-06 | 0.000145 | core extracted | met |
 | strobe_return | ≤ 10 | % | 0.000124 | 0.000124 | 0.00082 | core extracted | met |
-| strobe_iq | ≤ 500 | nA | 96.7 | 169 | 428 | core extracted | met |
+| strobe_iq | ≤ 500 | nA | 103 | 170 | 411 | core extracted | met |
 | osc_window | ≥ 30 | us | 43 | 73.3 | 104 | schematic | met |
 | osc_window_slow | ≥ 65 | us | 104 | – | 104 | schematic | met |
-| osc_period | 400 to 2500 | us | 589 | 996 | 1394 | schematic | met |
+| osc_period | 400 to 2500 | us | 589 | 996 | 1395 | schematic | met |
 | osc_period_ratio | 10 to 20 |  | 13.4 | 13.6 | 13.7 | schematic | met |
 | osc_first_period | -20 to 20 | % | -0.3 | -0.241 | -0.194 | schematic | met |
-| osc_stop | ≤ 1 | us | 0.000205 | 0.000205 | 0.00604 | schematic | met |
+| osc_stop | ≤ 1 | us | 0.000201 | 0.000201 | 0.000685 | schematic | met |
 | osc_iq | ≤ 5 | nA | 3.77 | 3.77 | 3.77 | schematic | met |
 | osc_idle | ≤ 100 | pA | 57.6 | 57.6 | 57.6 | schematic | met |
 | osc_hold | ≤ 10 | % | 1.23 | 1.33 | 2.13 | schematic | met |
@@ -94,7 +94,7 @@ The drawn cells' own rows (extracted):
 
 | cell | row | typ | slow | fast | unit |
 |---|---|---|---|---|---|
-| iw_vref | drop | 421 | 430 | 429 | mV |
+| iw_vref | drop | 412 | 436 | 400 | mV |
 | iw_comparator | crossing_delay | 0.813 | 0.99 | 0.67 | us |
 | iw_comparator | off_delay | 32.9 | 47.7 | 25.8 | ns |
 
@@ -108,13 +108,13 @@ iw_ibias (iw_osc bench); each at the corner's own supply and temperature unless 
 | period (us) | 996 | 1395 | 589 | core extracted |
 | window (us) | 73.3 | 104 | 43.1 | core extracted |
 | latency of a 1 mV/us sag from 0.98 V (us) | 196 | 743 | 319 | core extracted |
-| mean supply current over a period, MODE = 1 (nA) | 169 | 96.7 | 428 | core extracted |
+| mean supply current over a period, MODE = 1 (nA) | 170 | 103 | 411 | core extracted |
 | logic leakage, MODE = 0, released (nA) | 1.05 | 0.0809 | 32.2 | schematic |
 | logic leakage, MODE = 1, off phase (nA) | 1.31 | 0.0867 | 45.7 | schematic |
-| iw_osc running (nA) | 3.77 | 1.81 | 11.9 | schematic |
+| iw_osc running (nA) | 3.77 | 1.8 | 12 | schematic |
 | iw_osc stopped (pA) | 57.6 | 13.2 | 1923 | schematic |
 
-The always-on current at 1.2 V, MODE = 0, logic leakage included (iq bench, core extracted): typ 240 nA / fast 500 nA.
+The always-on current at 1.2 V, MODE = 0, logic leakage included (iq bench, core extracted): typ 242 nA / fast 483 nA.
 The strobed latency is at most one period plus one window; the always-on assert row is the
 MODE = 0 figure.
 
@@ -125,22 +125,22 @@ trim bench measured on transistors are in brackets.
 
 | code | typ | slow | fast |
 |---|---|---|---|
-| 0 | 826.5 (825.0) | 842.0 (839.0) | 826.2 (825.5) |
-| 1 | 840.2 | 855.9 | 839.9 |
-| 2 | 854.1 | 870.0 | 853.9 |
-| 3 | 868.2 | 884.4 | 868.1 |
-| 4 | 882.6 | 899.0 | 882.5 |
-| 5 | 897.2 | 913.8 | 897.2 |
-| 6 | 912.1 | 928.9 | 912.2 |
-| 7 | 927.2 | 944.3 | 927.3 |
-| 8 | 942.5 | **959.9** | **942.8** |
-| 9 | **958.2** | 975.8 | 958.5 |
-| 10 | 974.0 | 991.9 | 974.5 |
-| 11 | 990.2 | 1008.3 | 990.7 |
-| 12 | 1006.6 | 1025.0 | 1007.2 |
-| 13 | 1023.3 | 1042.0 | 1024.0 |
-| 14 | 1040.3 | 1059.2 | 1041.1 |
-| 15 | 1057.5 (1056.6) | 1076.7 (1074.9) | 1058.5 (1058.0) |
+| 0 | 845.5 (844.1) | 890.8 (888.3) | 808.8 (808.1) |
+| 1 | 859.5 | 905.6 | 822.2 |
+| 2 | 873.7 | 920.5 | 835.9 |
+| 3 | 888.2 | 935.7 | 849.7 |
+| 4 | 902.9 | **951.2** | 863.8 |
+| 5 | 917.8 | 966.9 | 878.2 |
+| 6 | 933.0 | 982.9 | 892.8 |
+| 7 | **948.5** | 999.2 | 907.6 |
+| 8 | 964.2 | 1015.7 | 922.7 |
+| 9 | 980.2 | 1032.5 | 938.0 |
+| 10 | 996.4 | 1049.6 | **953.6** |
+| 11 | 1012.9 | 1067.0 | 969.5 |
+| 12 | 1029.7 | 1084.7 | 985.6 |
+| 13 | 1046.8 | 1102.6 | 1002.0 |
+| 14 | 1064.2 | 1120.9 | 1018.6 |
+| 15 | 1081.8 (1080.9) | 1139.4 (1137.7) | 1035.6 (1035.0) |
 
 Bold: the code picked at 27 C. Values in mV.
 
@@ -153,16 +153,40 @@ falling trip against the transistors' at the same code (model bench):
 
 | corner | code | model (mV) | transistors (mV) | difference (mV) |
 |---|---|---|---|---|
-| typ | 8 | 942.5 | 944.0 | -1.45 |
-| slow | 7 | 949.8 | 951.1 | -1.25 |
-| fast | 8 | 955.2 | 956.8 | -1.58 |
+| typ | 7 | 948.5 | 950.0 | -1.47 |
+| slow | 4 | 958.0 | 959.2 | -1.25 |
+| fast | 10 | 962.2 | 963.8 | -1.58 |
 
-Yield estimate on the model, `python3 -m model fit-and-yield --config model/benches.toml --jobs 2` (2000 samples, seed
+Yield estimate on the model, `python3 -m model yield --config model/benches.toml --jobs 2 --statistics build/statistics/fit.json` (2000 samples, seed
 7; process as three continuous variables, the MOS corner and rhigh's and
-cap_cmim's sheet values, each with the kit's corner at 3 sigma; each MOS corner's own
+cap_cmim's sheet values, drawn from 100 statistical die (m: mean +0.04, sigma 1.07 on the corner axis) and the kit's sigmas of rhigh and cap_cmim; each MOS corner's own
 mismatch from 100 samples at ss, tt and ff): trip after trim within
-0.95 V ± 30 mV 100.00 %, hysteresis 60–140 mV 100.00 %, rising trip below the drawn supply 100.00 %, trips after trim from 936.4 to 962.2 mV, 0 failing samples (by first cause: none). Untrimmed (code 8, typ,
-27 C, mismatch alone): sigma 8.26 mV.
+0.95 V ± 30 mV 100.00 %, hysteresis 60–140 mV 100.00 %, rising trip below the drawn supply 100.00 %, trips after trim from 934.1 to 964.9 mV, 0 failing samples (by first cause: none). Untrimmed (code 8, typ,
+27 C, mismatch alone): sigma 9.18 mV.
+
+## Whole die
+
+`make statistics` (`signoff sim benches/statistics.toml statistics --samples 100 --seed 1 -j 6`,
+then `python3 benches/statistical.py --summary build/statistics --expect 100`) draws whole die
+from the kit's process-statistics sections for MOS, rhigh and cap_cmim with mismatch, one seed a
+die, trims each on the **core extracted** circuit at 27 C and keeps the code at 0 and 70 C.
+Statistical die (100, seeds 10001-10100):
+
+From build/statistics/spec/statistics/*/die.txt: the kit's mos_tt_stat, res_typ_stat and cap_typ_stat with
+mismatch, one seed a die, trimmed at 27 C by the trim bench's search; the picked code kept at 0
+and 70 C.
+
+Untrimmed trip (code 8, 27 C), 100 die: mean 963.1 mV, sigma 35.37 mV.
+Drop where GOOD falls (code 8, 27 C), 100 die: mean 412.6 mV, sigma 14.66 mV.
+
+- No code within 950 +- 30 mV at 27 C: 0
+- OK never rises: 0
+- A trip not found, OK high: 0
+- Trimmed trip outside 920-980 mV at 0 or 70 C: 0
+
+Farthest trimmed trip at 0 or 70 C: 973.3 mV (seed 10100, 70 C).
+
+0 of 100 die fail.
 
 ## Curves
 

@@ -688,6 +688,13 @@ die at a time; 368 s of wall time with `make layout`. All three drops lie below 
 at code 0, about 936 mV at code 8 by the nominal 1.63 % a code): three die are no evidence of a
 shift; 100 will say.
 
+The 100-die run on the chosen design (`make statistics`, seeds 10001 to 10100, commit f814d72,
+drawn core extracted, 72 min on 8 shared cores) found none out of reach, none with OK low and none
+outside 920–980 mV at 0 or 70 C (the farthest 973.3 mV, seed 10100 at 70 C, code 3). The
+untrimmed trip at code 8 had a mean of 963.1 mV and a sigma of 35.4 mV; tt with typical passives
+reads 963 mV at code 8 in `make process`, so the first three die's low mean was chance. Seed 10100
+is one of the two die that the old bias-ok flag held dead in the reference-only runs.
+
 Two things in the kit's `sg13g2_moslv_stat.lib` that bear on reading these die: the PMOS `muew`
 line lacks the comma before `num_sigmas`, and ngspice draws nothing for it (1.052 on six seeds,
 with no warning); the PMOS `dphibw` is drawn with a relative sigma of 1.4858 about −1.58 (−2.98
@@ -764,9 +771,9 @@ each width from its own copy of the tree.
 | code 0 trip, nine combinations, 27 C: lowest to highest (ratio) | 749.0–906.3 mV (1.210) | 702.4–918.6 mV (1.308) | 672.2–930.9 mV (1.385) | 671.1–954.4 mV (1.422) |
 | codes picked; trip after trim | 3 to 14; all nine in 920–980 mV | 2 to 15; **ff wcs 900.2 mV** at code 15 | 1 to 15; **ff typ 897.5, ff wcs 861.3 mV** | 0 to 15; **ff typ 896.0, ff wcs 859.9 mV** |
 | drop over 60 die: mean, sigma, min to max | 418.1, 16.53, 385.0–449.1 mV | 410.2, 14.60, 377.3–437.2 mV | 406.1, 13.96, 373.5–430.9 mV | 411.8, 13.97, 377.5–436.3 mV |
-| drop over 300 die: mean, sigma | 422.1, 16.82 mV | DIE300 | 408.2, 13.88 mV | 413.4, 13.85 mV |
+| drop over 300 die: mean, sigma | 422.1, 16.82 mV | 413.2, 14.70 mV | 408.2, 13.88 mV | 413.4, 13.85 mV |
 | sink over the NB diode's current, 60 die | 0.74–1.69 | 0.78–1.19 | 0.82–1.02 | 0.88–1.06 |
-| dead die (OK low), of 300 | 10100, 10228 | DEAD300 | 10100, 10228 | 10100, 10228 |
+| dead die (OK low), of 300 | 10100, 10228 | 10100, 10228 | 10100, 10228 | 10100, 10228 |
 | sink current, tt 1.2 V 27 C (share of the NB diode's) | 19.84 nA (1.125) | 17.29 nA (0.981) | 15.98 nA (0.907) | 17.45 nA (0.990) |
 | sink current, ss 1.08 V 0 C wcs | 7.13 nA (0.599) | 8.17 nA (0.687) | 9.30 nA (0.781) | 11.53 nA (0.969) |
 | sink current, ff 1.32 V 70 C bcs | 54.38 nA (1.737) | 40.33 nA (1.288) | 32.47 nA (1.037) | 32.04 nA (1.023) |
@@ -802,4 +809,6 @@ then pick codes 0 to 15 (`make process`, below), so `trim_centre`'s aim of codes
 not met: with a span of 1.308:1 there is no room for two spare codes at each end, and the
 narrow sink that leaves that room is the one that spreads the drop most over the die. The sink
 draws 0.69 of the unit at ss 0 C (0.60 with the narrow one), and the assert at slow is 1.08 us
-on the schematic against 1.13 us.
+on the schematic against 1.13 us. With the divider centred, the 16 codes bring drops of 360.2 to
+459.9 mV to a 0.95 V trip, and none of the 300 die (372.7 to 456.7 mV, the old flag's two dead
+die aside) lies outside; the whole-circuit trim of `make statistics` is the measure that counts.
