@@ -248,12 +248,14 @@ the same clone (extracted netlists; both runs end in SIGNOFF PASS):
 
 | cell | DRC (kit's main and maximal decks) | LVS | area | wiring | row | typ | slow | fast |
 |---|---|---|---|---|---|---|---|---|
-| iw_vref | no violation | 41 devices, 7 ports match | 2940 um² | 116.2 fF | drop VDD − VREF, 380–475 mV | 420.8 mV | 430.0 mV | 428.8 mV |
+| iw_vref | no violation | 40 devices, 7 ports match | 2576 um² | 107.0 fF | drop VDD − VREF, 380–456 mV | 412.2 mV | 436.1 mV | 400.4 mV |
 | iw_comparator | no violation | 27 devices, 8 ports match | 915 um² | 54.1 fF | input crossing at 45 mV/us to GOOD, ≤ 1.5 us | 0.81 us | 0.99 us | 0.67 us |
 | | | | | | EN falling to GOOD falling (90 %), ≥ 15 ns | 32.9 ns | 47.7 ns | 25.8 ns |
 
-The drop's limits are the drops that the 16 trim codes bring to a 0.95 V trip (376 to 480 mV by
-the divider's tap ratios), 4 to 5 mV inside them. The comparator's crossing limit is its share
+The drop's limits lie inside the drops that the 16 trim codes bring to a 0.95 V trip (360 to
+460 mV by the tap ratios of the divider centred for 0.407 V): the upper one 4 mV inside, the
+lower one kept at 380 mV from the divider centred for 0.425 V (376 to 480 mV then), since a limit
+is only ever tightened. The comparator's crossing limit is its share
 of the 3 us assert budget; its off delay is the hold time that iw_strobe's register needs, since
 it samples GOOD on the edge that drops EN (the flow's SDC takes 15 ns as GOOD's minimum input
 delay). The off-state pull-up (a 0.15/10 PMOS) is drawn in the PMOS row beside the second stage. Each configuration holds a planted layout slip, caught by its LVS: in
