@@ -809,6 +809,8 @@ then pick codes 0 to 15 (`make process`, below), so `trim_centre`'s aim of codes
 not met: with a span of 1.308:1 there is no room for two spare codes at each end, and the
 narrow sink that leaves that room is the one that spreads the drop most over the die. The sink
 draws 0.69 of the unit at ss 0 C (0.60 with the narrow one), and the assert at slow is 1.08 us
-on the schematic against 1.13 us. With the divider centred, the 16 codes bring drops of 360.2 to
+on the schematic against 1.13 us, and 1.59 us with the core extracted (`.ci/run` of 4441ec0)
+against 1.68 us on c3e7fbc; the function row at slow is met there, its brown-outs pulling RST_N
+low at 0.8001 V against its 0.8 V. With the divider centred, the 16 codes bring drops of 360.2 to
 459.9 mV to a 0.95 V trip, and none of the 300 die (372.7 to 456.7 mV, the old flag's two dead
 die aside) lies outside; the whole-circuit trim of `make statistics` is the measure that counts.
