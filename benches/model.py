@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import Corner, ModelError  # noqa: E402
 from model.trip import quadratic  # noqa: E402
-from model.measure import (MeasureError, WindowMiss, bandwidth, check_log, column,  # noqa: E402
+from model.measure import (MeasureError, WindowMiss, bandwidth, check_log, column, instance,  # noqa: E402
                            comparator_edges, fit_supply, fit_temperature, integrate, read_waveform,
                            settled, tap_ratios, trip)
 
@@ -25,22 +25,6 @@ NEAR = 0.03                     # slow segment either side of the predicted trip
 EDGE_BACKOFF = 0.5e-3   # V, noise operating point inside the high state
 NOISE_LOW = 1.0                 # Hz, about a second of observation
 NOISE_HIGH = 1e8
-
-
-def ports(netlist, cell):
-    match = re.search(rf"^\s*\.subckt\s+{cell}\s+([^\n]*)$", netlist, re.I | re.M)
-    if not match:
-        raise MeasureError(f"no subcircuit {cell}")
-    return [port.upper() for port in match.group(1).split() if "=" not in port]
-
-
-def instance(name, cell, nets, netlist):
-    """an instance connected by port name"""
-    nets = {key.upper(): value for key, value in nets.items()}
-    missing = [port for port in ports(netlist, cell) if port not in nets]
-    if missing:
-        raise MeasureError(f"{cell}: no net for port {', '.join(missing)}")
-    return f"{name} " + " ".join(nets[port] for port in ports(netlist, cell)) + f" {cell}"
 
 
 def code_pins(code, high):

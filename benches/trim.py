@@ -77,6 +77,22 @@ def check_log(text):
         raise MeasureError("ngspice: " + bad[0].strip())
 
 
+def ports(netlist, cell):
+    match = re.search(rf"^\s*\.subckt\s+{cell}\s+([^\n]*)$", netlist, re.I | re.M)
+    if not match:
+        raise MeasureError(f"no subcircuit {cell}")
+    return [port.upper() for port in match.group(1).split() if "=" not in port]
+
+
+def instance(name, cell, nets, netlist):
+    """an instance connected by port name, since an extracted cell may order its ports anew"""
+    nets = {key.upper(): value for key, value in nets.items()}
+    missing = [port for port in ports(netlist, cell) if port not in nets]
+    if missing:
+        raise MeasureError(f"{cell}: no net for port {', '.join(missing)}")
+    return f"{name} " + " ".join(nets[port] for port in ports(netlist, cell)) + f" {cell}"
+
+
 def predict_code(code, trip_v, target=TARGET, step=STEP):
     guess = code + math.log(target / trip_v) / math.log1p(step)
     return min(max(round(guess), CODES[0]), CODES[-1])

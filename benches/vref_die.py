@@ -23,6 +23,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import die  # noqa: E402
+from trim import MeasureError, instance  # noqa: E402
 
 RAMP = 10e-6            # supply from 0 V to vdd
 STOP = 100e-6
@@ -35,18 +36,6 @@ import gen_divider  # noqa: E402
 REACH = tuple(gen_divider.DROP * math.exp(side * 7.5 * gen_divider.STEP) * 1e3 for side in (-1, 1))
 ERRORS = re.compile(r"error|timestep too small|aborted|singular matrix|fatal", re.I)
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
-
-
-def ports(netlist, cell):
-    match = re.search(rf"^\s*\.subckt\s+{cell}\s+([^\n]*)$", netlist, re.I | re.M)
-    if not match:
-        raise RuntimeError(f"no subcircuit {cell} in the netlist")
-    return [port.upper() for port in match.group(1).split() if "=" not in port]
-
-
-def instance(name, cell, nets, netlist):
-    """an instance connected by port name, since an extracted cell may order its ports anew"""
-    return f"{name} " + " ".join(nets[port] for port in ports(netlist, cell)) + f" {cell}"
 
 
 def schematic_sink(netlist):
@@ -176,6 +165,6 @@ if __name__ == "__main__":
         sys.exit(0)
     try:
         bench()
-    except (RuntimeError, OSError, ValueError) as error:
+    except (MeasureError, RuntimeError, OSError, ValueError) as error:
         print(f"reference die failed: {error}", file=sys.stderr)
         sys.exit(1)

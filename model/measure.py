@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.append(str(Path(__file__).resolve().parents[1] / "benches"))
-from trim import MeasureError, WindowMiss, check_log, crossing, read_waveform, trip  # noqa: E402,F401
+from trim import MeasureError, WindowMiss, check_log, crossing, instance, read_waveform, trip  # noqa: E402,F401
 
 
 def column(wave, name, path="sweep"):
