@@ -53,8 +53,8 @@ meas tran t_drop when drop_out=0 cross=last
 * the reference's output is its drop below the supply: VREF = VDD - drop, so the node
 * itself follows the ramp by design and is only recorded
 * a settle time only for a live reference: OK high and the drop within 0.30-0.55 V at the end.
-* the corners' drops lie near 0.42 V and the 16 codes trim 0.38-0.48 V; a clamped reference
-* reads the whole supply and an unbiased one near 0, and either prints the miss 1000 us
+* the corners' drops lie from 0.36 to 0.47 V and the 16 codes trim 0.36-0.46 V; a clamped
+* reference reads the whole supply and an unbiased one near 0, and either prints the miss 1000 us
 let vdd_end = 0
 let ok_end = 0
 meas tran vdd_end avg v(vdd) from=$&t_end to=$&stop

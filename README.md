@@ -344,10 +344,11 @@ on 8 cores shared with `make statistics` and the model's block runs, took 3434 s
 pending, 5.29 us; x2_narrow, trip and hysteresis at ss_fastpass and ff_slowpass met),
 iw_comparator and iw_vref (both SIGNOFF PASS, each with its layout fault caught) and por (SIGNOFF
 PASS: 38 of 38 rows met, its four planted faults caught). The strobe bench at slow sets the
-run's length. On the commit that follows it, d7c4884 (the same circuit and benches; the iw_vref
-drop row's upper limit tightened to 456 mV, the datasheet generator and the documents), `.ci/run`
-on a clean clone with an empty HOME, on an otherwise idle machine, took 2058 s of wall time
-(34 min) and 171 CPU-minutes, exited 0, and ended with the same verdicts.
+run's length. On the later commits d7c4884 (the same circuit and benches; the iw_vref drop row's
+upper limit tightened to 456 mV, the datasheet generator and the documents) and 4e81dbb (one
+instance writer for the model and reference-die benches), `.ci/run` on a clean clone with an
+empty HOME, on an otherwise idle machine, took 2058 s (171 CPU-minutes) and 2025 s (166
+CPU-minutes) of wall time, exited 0 both times, and ended with the same verdicts and figures.
 
 The planted faults, each a patch that signoff applies to a copy:
 
