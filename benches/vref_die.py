@@ -152,7 +152,7 @@ def summary(run, low=REACH[0], high=REACH[1]):
     sigma = math.sqrt(sum((d - mean) ** 2 for d in drops) / (len(drops) - 1))
     print(f"die: {len(die_figures)}, alive: {len(drops)}, dead (seeds): {dead or 'none'}")
     print(f"drop: mean {mean:.1f} mV, sigma {sigma:.2f} mV, min {min(drops):.1f} mV, max {max(drops):.1f} mV")
-    sinks = [f["sink_ratio"] for _, f in die_figures if "sink_ratio" in f]
+    sinks = [f["sink_ratio"] for _, f in die_figures if "sink_ratio" in f and f.get("ok") == 1]
     if sinks:
         print(f"sink over NB unit: {min(sinks):.3f} to {max(sinks):.3f}")
     print(f"outside {low:.1f} to {high:.1f} mV (seeds): "

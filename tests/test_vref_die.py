@@ -81,3 +81,4 @@ def test_summary_lists_dead_and_out_of_reach(tmp_path, capsys):
     assert "die: 4, alive: 3, dead (seeds): [10002]" in out
     assert "10003 (350.0 mV)" in out
     assert "mean 400.0 mV" in out
+    assert "sink over NB unit: 0.900 to 1.100" in out
