@@ -811,6 +811,9 @@ narrow sink that leaves that room is the one that spreads the drop most over the
 draws 0.69 of the unit at ss 0 C (0.60 with the narrow one), and the assert at slow is 1.08 us
 on the schematic against 1.13 us, and 1.59 us with the core extracted (`.ci/run` of 4441ec0)
 against 1.68 us on c3e7fbc; the function row at slow is met there, its brown-outs pulling RST_N
-low at 0.8001 V against its 0.8 V. With the divider centred, the 16 codes bring drops of 360.2 to
+low at 0.8001 V against its 0.8 V. The start-up at ss, 1.32 V, 0 C, already over its 5 us,
+got slower with the new sink and the one-width flag together: 5.29 us against 5.06 us (`.ci/run`
+of 4441ec0 against that of c3e7fbc). No run split the two changes' shares; the row stays in
+`signoff/pending` for the bias's own start-up work. With the divider centred, the 16 codes bring drops of 360.2 to
 459.9 mV to a 0.95 V trip, and none of the 300 die (372.7 to 456.7 mV, the old flag's two dead
 die aside) lies outside; the whole-circuit trim of `make statistics` is the measure that counts.
