@@ -2,7 +2,7 @@
 * falling, biased by iw_ibias
 .include ../ip/iw_ibias.sp
 xbias vdd 0 nb pb bok iw_ibias
-xdut vdd 0 inp inm nb pb en good iw_comparator
+xdut vdd 0 inp inm nb pb en good good iw_comparator
 
 * en as from a kit nand: 0.1 ns edge, 1 kohm
 ven sen 0 pwl(0 0 10u {vdd})

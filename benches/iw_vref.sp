@@ -3,7 +3,7 @@
 .include ../ip/iw_comparator.sp
 xbias vdd 0 nb pb bok iw_ibias
 xdut vdd 0 nb pb bok vref ok iw_vref
-xcmp vdd 0 vref inm nb pb vdd good iw_comparator
+xcmp vdd 0 vref inm nb pb vdd good good iw_comparator
 cgood good 0 5f
 
 * inm at a tap's level and source resistance, 0.55 of the supply through 4.95 Mohm

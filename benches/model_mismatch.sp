@@ -1,7 +1,7 @@
 * model mismatch: the reference's drop, the comparator's falling edge and the tap ratio at code 8, at 0.95 V
 xbias vdd 0 nb pb bok iw_ibias
 xref vdd 0 nb pb bok vref ok iw_vref
-xcmp vdd 0 vref inm nb pb vdd good iw_comparator
+xcmp vdd 0 vref inm nb pb vdd good good iw_comparator
 cgood good 0 5f
 rta vdd inm 10meg
 rtb inm 0 10meg
@@ -9,7 +9,7 @@ rtb inm 0 10meg
 * the comparator on its own bias, inp at the reference's vref and inm swept from 25 mV below
 * it to 25 mV above at 0.5 mV/us, so the common mode follows whatever drop the reference has
 xbias2 vdd 0 nb2 pb2 bok2 iw_ibias
-xcmp2 vdd 0 inp inm2 nb2 pb2 vdd good2 iw_comparator
+xcmp2 vdd 0 inp inm2 nb2 pb2 vdd good2 good2 iw_comparator
 cw good2 0 4f
 ep sp 0 vref 0 1
 rp sp inp 1meg

@@ -54,7 +54,7 @@ def deck(header, netlist_path, netlist, probe):
         instance("xdut", "iw_vref", {"VDD": "vdd", "VSS": "0", "NB": "nb", "PB": "pb", "BOK": "bok",
                                      "VREF": "vref", "OK": "ok"}, netlist),
         instance("xcmp", "iw_comparator", {"VDD": "vdd", "VSS": "0", "INP": "vref", "INM": "inm",
-                                           "NB": "nb", "PB": "pb", "EN": "vdd", "GOOD": "good"}, netlist),
+                                           "NB": "nb", "PB": "pb", "EN": "vdd", "GOOD": "good", "HELD": "good"}, netlist),
     ])
     sink = "@n.xdut.xmc.nsg13_lv_nmos[ids]"
     nb = "@n.xbias.xmona.nsg13_lv_nmos[ids]"

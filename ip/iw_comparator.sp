@@ -1,6 +1,6 @@
 * two-stage comparator, moderate-inversion nmos pair, regenerative by a switched feed into O1;
-* GOOD = 1 while INP > INM
-.subckt iw_comparator VDD VSS INP INM NB PB EN GOOD
+* GOOD = 1 while INP > INM; HELD (the register's state) holds the hysteresis feed on
+.subckt iw_comparator VDD VSS INP INM NB PB EN GOOD HELD
 
 * tail, 1.5 bias units, 27 nA; EN opens it
 xmt1 TS NB VSS VSS sg13_lv_nmos w=1.5u l=10u ng=1
@@ -27,14 +27,20 @@ xm4b O1 D1 VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xdp1 VDD VDD VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xdp2 VDD VDD VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
 
-* hysteresis: while O2 is low (GOOD high) a 0.15/50 stack from PB, 0.5 nA, feeds O1, about 2 mV
-* at the input. it turns on as O2 falls, so O2 and GOOD snap through mid-supply on any ramp
-xmha H1 PB VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
+* hysteresis: a 0.15/50 stack from PB feeds O1, about 2 mV at the input. its switches sit at the
+* VDD end, so O1 carries none: one on while O2 is low, so O2 and GOOD snap through mid-supply on
+* a rising input; one on while HELD is high, so in the strobed mode a window wakes with the feed of
+* the last sample and reads the always-on falling trip (HELD is GOOD in the always-on mode)
+xmsa HT O2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmsb HT HB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmha H1 PB HT VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xmhb H2 PB H1 VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xmhc H3 PB H2 VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xmhd H4 PB H3 VDD sg13_lv_pmos w=0.15u l=10u ng=1
-xmhe H5 PB H4 VDD sg13_lv_pmos w=0.15u l=10u ng=1
-xmhs O1 O2 H5 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmhe O1 PB H4 VDD sg13_lv_pmos w=0.15u l=10u ng=1
+* HELD inverted for its switch; a logic level, so no standing current
+xmin HB HELD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xmip HB HELD VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * second stage, pmos common source against one bias unit; short, so O1 carries little charge
 xm5 O2 O1 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1

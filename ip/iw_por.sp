@@ -3,7 +3,7 @@
 xbias VDD VSS NB PB BOK iw_ibias
 xvref VDD VSS NB PB BOK VREF OK iw_vref
 xdiv VDD VSS T0 T1 T2 T3 HELD EN VTAP iw_divider
-xcmp VDD VSS VREF VTAP NB PB EN GOOD iw_comparator
+xcmp VDD VSS VREF VTAP NB PB EN GOOD HELD iw_comparator
 xtmr VDD VSS NB PB HELD OK RST_N iw_timer
 
 * strobed brown-out mode; with MODE low the logic passes GOOD on and holds EN high
