@@ -1,5 +1,6 @@
-* iw_comparator: delay from the inputs' crossing to GOOD falling, and from EN falling to GOOD
-* falling, biased by iw_ibias
+* iw_comparator: delay from the inputs' crossing to GOOD falling, from EN falling to GOOD falling,
+* and the hysteresis on a slow sweep, biased by iw_ibias; HELD tied to GOOD, as the logic passes
+* GOOD on in the always-on mode
 .include ../ip/iw_ibias.sp
 xbias vdd 0 nb pb bok iw_ibias
 xdut vdd 0 inp inm nb pb en good good iw_comparator
@@ -55,6 +56,28 @@ if tlast ge 31u - 1n and before gt high
   meas tran tgood when v(good)=$&high fall=1 from=29.9u
   let off = (tgood - toff)*1e9
   echo "t_off_ns = $&off"
+end
+destroy all
+
+* hysteresis: inm from 5 mv below inp to 5 mv above it and back at 0.02 mv/us, slow enough that
+* the crossing delay moves each edge by well under a tenth of a mv
+alter @ven[pwl] = [ 0 0 10u $&level ]
+let below = level - 0.430
+let above = level - 0.420
+alter @vm[pwl] = [ 0 0 10u $&below 40u $&below 540u $&above 560u $&above 1060u $&below ]
+tran 100n 1060u 0 1u
+let tlast = time[length(time)-1]
+let good = v(good) - half
+meas tran before find good at=40u
+meas tran middle find good at=550u
+let after = vecmax(good*(time gt 560u))
+if tlast ge 1060u - 1n and before gt 0 and middle lt 0 and after gt 0
+  meas tran tdown when good=0 fall=1 from=40u
+  meas tran tup when good=0 rise=1 from=560u
+  meas tran vdown find v(inm) at=tdown
+  meas tran vup find v(inm) at=tup
+  let hyst = (vdown - vup)*1000
+  echo "hyst_mv = $&hyst"
 end
 .endc
 .end

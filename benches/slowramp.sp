@@ -76,9 +76,10 @@ if rise gt 0 and rise lt level and trim_best ge 0
   end
   alter @vsup[pwl] = [ 0 0 $&tramp $&level ]
   tran 1u $&tstop 0 2u uic
-  * a long run ends a few ns short of its stop time
+  * a long run ends short of its stop time by up to about a millionth of it (259 ns on a 1 s
+  * ramp): a run counts as whole within that
   let tlast = time[length(time)-1]
-  if tlast ge tstop - 100n
+  if tlast ge tstop*(1 - 1e-6)
     let ratio = 100*v(rst_n)/(abs(v(vdd)) + 1e-9)
     let half = v(rst_n) - 0.5*v(vdd)
     let good = v(xdut.good) - 0.5*v(vdd)

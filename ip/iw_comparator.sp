@@ -27,7 +27,8 @@ xm4b O1 D1 VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xdp1 VDD VDD VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xdp2 VDD VDD VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
 
-* hysteresis: a 0.15/50 stack from PB feeds O1, about 2 mV at the input. its switches sit at the
+* hysteresis: a 0.15/50 stack from PB feeds O1 (0.45 nA at tt 27 C, 0.16 at ss 0 C, 1.3 at ff 70 C,
+* schematic), 2.0, 1.3 and 1.9 mV at the input on a 0.02 mV/us sweep. its switches sit at the
 * VDD end, so O1 carries none: one on while O2 is low, so O2 and GOOD snap through mid-supply on
 * a rising input; one on while HELD is high, so in the strobed mode a window wakes with the feed of
 * the last sample and reads the always-on falling trip (HELD is GOOD in the always-on mode)
