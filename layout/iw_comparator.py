@@ -13,7 +13,8 @@ SIZE = {
     "xm3": ("pmos", 0.15, 10), "xm4": ("pmos", 0.15, 10), "xdp": ("pmos", 0.15, 10),
     "xmt1": ("nmos", 1.5, 10), "xme": ("nmos", 1, 0.13), "xm6a": ("nmos", 1, 10),
     "xm5": ("pmos", 0.3, 1), "xmeu": ("pmos", 0.15, 10), "xm7": ("nmos", 0.3, 0.13), "xm8": ("pmos", 0.3, 0.13),
-    "xcu": ("cmim", 3, 3), "xmh": ("pmos", 0.15, 10), "xmhs": ("pmos", 0.3, 0.13),
+    "xcu": ("cmim", 3, 3), "xmh": ("pmos", 0.15, 10), "xms": ("pmos", 0.3, 0.13),
+    "xmin": ("nmos", 0.15, 0.13), "xmip": ("pmos", 0.15, 0.13),
 }
 
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -28,7 +29,11 @@ YN = 4.8
 YE = YN + 10.68 + 0.6
 MID = "VSS TAIL EN D1 VDD O2 O1 GOOD".split()  # o1 away from d1 and en, no track beside it
 YP = round(YE + 0.81 + 0.7 * (len(MID) + 1), 3)
-YT = YP + 11.8
+# the hysteresis stack stands over xm5 (1.68 um of diffusion), 0.21 above it, and sets the row's
+# height: its gate from GB to GT, the ntap 0.56 above its diffusion
+GB = round(YP + 1.68 + 0.21 + 0.38, 3)
+GT = GB + 10
+YT = round(GT + 0.38 + 0.56 + 0.5, 3)
 BUS = {
     "bot": {"VSS": 0.5, "NB": 1.7, "M2": 2.3, "M1": 2.9, "INM": 3.5, "INP": 4.1},
     "mid": {n: round(YE + 0.81 + 0.7 * (i + 1), 3) for i, n in enumerate(MID)},
@@ -58,10 +63,8 @@ DEV = [
     ("xm5", 6, "p", "O2", "O1", "VDD", "b"),
     ("xmeu", 7, "p", "O2", "EN", "VDD", "b"),
     ("xm8", 8, "p", "GOOD", "O2", "VDD", "b"),
-    # hysteresis switch at (x, y) above xm5, its drain on xm5's O1 gate line; gate tab east (r)
-    ("xmhs", (COL[6] - 0.62, YP + 1.56), "p", "O1", "O2", "H5", "r"),
 ]
-PORTS = {"INP": "l", "INM": "l", "NB": "l", "PB": "r", "EN": "l", "GOOD": "r"}
+PORTS = {"INP": "l", "INM": "l", "NB": "l", "PB": "r", "EN": "l", "GOOD": "r", "HELD": "r"}
 
 GEN = """
 import pya
@@ -168,20 +171,12 @@ for tabs in straps.values():
         xs, ys = zip(*[(x, y) for x, y, e in tabs if e in "bs"])
         rect(M[1], min(xs) - 0.62, ys[0] - 0.15, max(xs) - 0.32, ys[0] + 0.2)
 
-# the switch's gate tab runs east under xm5's VDD drop to a Metal1 drop onto xm5's O2 drain pad,
-# so no O2 wire runs beside an O1 one
-xg, _, yg = gates["xmhs"]
-x5, y5, _ = gates["xm5"]
-rect(M[1], xg + 1.15, y5 + 0.07, xg + 1.45, yg + 0.15)
-rect(M[1], x5, y5 + 0.07, xg + 1.45, y5 + 0.37)
-
-# hysteresis stack xmha..xmhe: five legs of one meander diffusion under one PB gate, in a well of
-# its own east of the nmos row, so no new column; VDD enters leg a at the bottom, H5 leaves leg e
-# at the top, below the channel. legs a-b join at the top (H1), b-c at the bottom (H2), c-d top
-# (H3), d-e bottom (H4)
+# hysteresis stack xmha..xmhe: five legs of one meander diffusion under one PB gate, over xm5: O1
+# leaves leg e at the bottom straight onto xm5's gate line, so O1 gains no wire beside O2 and no
+# track; HT leaves leg a at the top. legs e-d join at the top (H4), d-c at the bottom (H3), c-b
+# top (H2), b-a bottom (H1)
 _, w, l = SIZE["xmh"]
-xa, gt, xr = X0 + 18.8, BUS["mid"]["VDD"] - 0.4, X0 + 18.2
-gb = gt - l
+xa, gb, gt = COL[6] - 0.62, GB, GT
 legs = [round(xa + (w + 0.21) * i, 3) for i in range(5)]
 xe = legs[-1]
 for i, xg in enumerate(legs):
@@ -198,22 +193,80 @@ rect(POLY, xa - 0.18, gb, xe + w + 0.18, gt)
 rect(POLY, xe + 0.3, gb, xe + 0.83, gb + 0.3)
 rect(CONT, xe + 0.6, gb + 0.07, xe + 0.76, gb + 0.23)
 rect(PSD, xa - 0.45, gb - 0.68, xe + 0.6, gt + 0.68)
-top.add(gdstk.Reference(pcell("ntap1", w=1.2, l=1), (xr - 0.1, gb - 2.0)))
-rect(NWELL, xr - 0.34, gb - 2.24, xe + 0.61, gt + 0.7)
-# VDD: the rail's drop continued down to the ntap and leg a; PB's port east, level with its contact
-rect(M[1], xr, gb - 0.37, xa + 0.15, gb - 0.07)
+# O1: xm5's gate line continued up to leg e, where the old switch's drain sat
+rect(M[1], xa, gates["xm5"][2], xa + 0.3, gb - 0.07)
+# PB's port east, level with its contact, across xmeu's and xm8's columns where they carry no metal
 rect(M[1], xe + 0.53, gb - 0.05, xe + 0.83, gb + 0.3)
 BUS["east"] = {"PB": round(gb + 0.15, 3)}
 via(xe + 0.68, BUS["east"]["PB"], 1, 2)
 buses[("east", "PB")] = [xe + 0.68]
-# H5 from leg e up through the channel and over the pmos row to the switch's source, on Metal2
-(xh, yh0, yh1), = joins.pop("H5")
-yh = round((yh0 + yh1) / 2, 3)
-rect(M[1], xh, yh - 0.15, xh + 0.3, yh + 0.15)
-rect(M[1], xe, gt + 0.07, xe + 0.3, yh + 0.15)
-via(xh + 0.15, yh, 1, 2)
+
+# the feed's switches, one diffusion VDD | xmsa (O2) | HT | xmsb (HB) | VDD across the top of the
+# row between xmeu's and xm8's VDD drops, far from O1: HT is 3 um of Metal2 from leg a, O2 comes
+# down from the cap's plate on Metal5, HB from the inverter east of the row
+_, w, l = SIZE["xms"]
+xw, yw = COL[7] + 0.6, round(GT - 0.66, 3)
+sw = pcell("pmos", w=w, l=l)
+for i in range(2):
+    top.add(gdstk.Reference(sw, (xw + 0.51 * i, yw)))
+for xc0, ydir in ((xw + 0.405, -1), (xw + 0.915, 1)):
+    # gate neck to a contact 0.38 beyond the diffusion, as the vref's stubs
+    yc0 = yw + 0.15 + ydir * 0.53
+    rect(POLY, xc0 - 0.065, min(yc0, yw + 0.15), xc0 + 0.065, max(yc0, yw + 0.15))
+    rect(POLY, xc0 - 0.15, yc0 - 0.15, xc0 + 0.15, yc0 + 0.15)
+    rect(CONT, xc0 - 0.08, yc0 - 0.08, xc0 + 0.08, yc0 + 0.08)
+    rect(M[1], xc0 - 0.13, yc0 - 0.13, xc0 + 0.13, yc0 + 0.13)
+xo, yo = xw + 0.405, yw + 0.15 - 0.53      # xmsa's gate: O2
+xb, yb = xw + 0.915, yw + 0.15 + 0.53      # xmsb's gate: HB
+# sources to the VDD drops of xmeu (west) and xm8 (east)
+rect(M[1], COL[7] + 0.15, yw, xw + 0.23, yw + 0.3)
+rect(M[1], xw + 1.09, yw, COL[8] + 0.15, yw + 0.3)
+# HT: leg a's contact down to the switches' level, Metal2 east over xmeu's drop to the shared drain
+xh, yh = xw + 0.66, yw + 0.15
+rect(M[1], xe, yh - 0.15, xe + 0.3, gt + 0.37)
+rect(M[1], xh - 0.165, yh - 0.15, xh + 0.165, yh + 0.15)
 via(xe + 0.15, yh, 1, 2)
-rect(M[2], xh, yh - 0.15, xe + 0.3, yh + 0.15)
+via(xh, yh, 1, 2)
+rect(M[2], xe, yh - 0.15, xh + 0.145, yh + 0.15)
+# O2 from xmsa's gate down 0.5 um, then up to a Metal5 strap into the cap's bottom plate
+rect(M[1], xo - 0.145, yo - 0.67, xo + 0.145, yo)
+via(xo, yo - 0.47, 1, 5)
+XC, YC = X0 + 20, YT - 4.6
+rect(M[5], xo - 0.2, yo - 0.67, XC, yo - 0.27)
+
+# HELD's inverter in a column east of the rows, so HELD and HB keep off the analog columns: xmin
+# below the channel, xmip above it in a tongue of the row's well; HB runs up the column and over
+# the row's top to xmsb, HELD leaves east
+XI = X0 + 18.95
+for name, yd in (("xmin", YE), ("xmip", YP)):
+    kind, w, l = SIZE[name]
+    top.add(gdstk.Reference(pcell(kind, w=w, l=l), (XI, yd), rotation=math.pi / 2, x_reflection=True))
+    # gate: a 0.13 neck east to a contact 0.2 um clear of the diffusion
+    yg = yd + 0.435
+    rect(POLY, XI + 0.4, yg - 0.065, XI + 0.5, yg + 0.065)
+    rect(POLY, XI + 0.48, yg - 0.15, XI + 0.78, yg + 0.15)
+    rect(CONT, XI + 0.55, yg - 0.08, XI + 0.71, yg + 0.08)
+    gates[name] = (XI, yd, yg)
+rect(NWELL, X0 + 17.3, YP - 0.5, XI + 0.61, YP + 1.18)
+# HELD joins the two gates; its port east at the level of D1's track, which ends at the input pair
+_, yn, ygn = gates["xmin"]
+_, yp, ygp = gates["xmip"]
+rect(M[1], XI + 0.48, ygn - 0.15, XI + 0.78, ygp + 0.15)
+BUS["east"]["HELD"] = BUS["mid"]["D1"]
+via(XI + 0.63, BUS["east"]["HELD"], 1, 2)
+buses[("east", "HELD")] = [XI + 0.63]
+# HB: xmin's top to xmip's bottom, then Metal3 up the column and Metal2 west to xmsb's gate
+rect(M[1], XI + 0.02, yn + 0.64, XI + 0.28, yp + 0.23)
+via(XI + 0.15, yp + 0.05, 1, 3)
+rect(M[3], XI, yp - 0.15, XI + 0.3, yb + 0.15)
+via(XI + 0.15, yb, 2, 3)
+rect(M[1], xb - 0.145, yb - 0.145, xb + 0.285, yb + 0.145)
+via(xb, yb, 1, 2)
+rect(M[2], xb - 0.13, yb - 0.15, XI + 0.3, yb + 0.15)
+# xmin's source down to the ptap row, xmip's to the VDD drop
+rect(M[1], XI + 0.02, 0.5, XI + 0.28, yn + 0.23)
+xr = X0 + 18.2
+rect(M[1], xr, yp + 0.64, XI + 0.28, yp + 0.8)
 
 # series nodes between stacked devices
 for pads in joins.values():
@@ -221,7 +274,7 @@ for pads in joins.values():
     rect(M[1], x, y0 - 0.16, x + 0.3, y1 + 0.16)
 
 # taps: ptap row for the substrate, ntap (1 um wide) row in the pmos well
-top.add(gdstk.Reference(pcell("ptap1", w=19.8, l=1), (0.2, 0.0)))
+top.add(gdstk.Reference(pcell("ptap1", w=21.4, l=1), (0.2, 0.0)))
 top.add(gdstk.Reference(pcell("ntap1", w=24.0, l=1), (0.4, YT - 0.5)))
 rect(NWELL, X0 - 1.2, YP - 0.5, X0 + 17.4, YT + 0.5)
 
@@ -230,13 +283,13 @@ xl = X0 - 1.4
 rect(M[1], xl, 0.5, xl + 0.3, BUS["mid"]["VSS"] + 0.145)
 via(xl + 0.15, BUS["mid"]["VSS"], 1, 2)
 buses[("mid", "VSS")].append(xl + 0.15)
-rect(M[1], xr, gb - 1.97, xr + 0.3, YT)
+rect(M[1], xr, BUS["mid"]["VDD"] - 0.145, xr + 0.3, YT)
 via(xr + 0.15, BUS["mid"]["VDD"], 1, 2)
 buses[("mid", "VDD")].append(xr + 0.15)
 
 # mim cap: top plate VDD through the ntap row, bottom plate O2 from its bus
 kind, w, l = SIZE["xcu"]
-xc, yc, xs = X0 + 20, YT - 4.6, X0 + 21.5
+xc, yc, xs = XC, YC, X0 + 21.5
 top.add(gdstk.Reference(pcell(kind, w=w, l=l), (xc, yc)))
 buses[("mid", "O2")].append(xs)
 via(xs, BUS["mid"]["O2"], 2, 3)

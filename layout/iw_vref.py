@@ -83,6 +83,7 @@ TAP = 1.0       # tap strips, and their distance to the rows
 
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = 1, 5, 6, 8, 19, 10, 29, 30
 PSD, NWELL, TEXT = 14, 31, 25
+VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1 = 49, 50, 66, 67, 125, 126
 
 PCELL = """
 import klayout.db as db
@@ -153,6 +154,13 @@ def via2(cell, x, y):
     square(cell, METAL2, x, y, 0.29)
     square(cell, VIA2, x, y, 0.19)
     square(cell, METAL3, x, y, 0.29)
+
+
+def stack(cell, x, y):
+    # metal1 to metal5, 0.4 um pads between
+    for cut, metal in ((VIA1, METAL2), (VIA2, METAL3), (VIA3, METAL4), (VIA4, METAL5)):
+        square(cell, cut, x, y, 0.19)
+        square(cell, metal, x, y, 0.4)
 
 
 def build(out, folder):
@@ -285,6 +293,47 @@ def build(out, folder):
         if net != rail_net:
             via1(top, cx, target)
             reach.setdefault((ch, net), []).append(cx)
+
+    # RX's clamp and slew cap on the sink's east RX column (xms3a | xms4a): the clamp's drain stands
+    # on the column, above the sink, and the cap's plate drops onto it, so RX gains about 3 um of
+    # wire and no track. the cap sits over the ptap strip and the ok pull-down, clear of the sink's
+    # gates (their matching) and of the channel's tracks; its top plate climbs to VDD on TopMetal1
+    sink = cells["n", 0.5, 10.0]
+    rx = starts["xms4a"] + columns(sink)[0][0]
+    cr = pcell("nmos", 0.3, 1.0, "iw_vref_nmos_0p3_1", folder)
+    lib.add(cr)
+    cx, cy = rx - 1.45, y["E"] + extent(sink, ACTIV)[3] + 0.6
+    top.add(gdstk.Reference(cr, (cx, cy)))
+    # RX: the column up to the clamp's drain and on to the cap's via
+    rect(top, METAL1, rx - 0.06, y["E"] + extent(sink, ACTIV)[3] - 0.05, rx + 0.23, cy + 1.0)
+    stack(top, rx + 0.085, cy + 0.8)
+    # VSS: the clamp's source, west, up to the strip's rail
+    rect(top, METAL1, cx, cy, cx + 0.3, rail["VSS"])
+    # OZB: the gate's stub up, a metal3 riser to OZB's track, which reaches west to it
+    gx, gy = cx + 0.84, cy + 0.3 + 0.38
+    rect(top, GATPOLY, gx - 0.15, cy + 0.48, gx + 0.15, gy)
+    square(top, GATPOLY, gx, gy, 0.3)
+    square(top, CONT, gx, gy, 0.16)
+    rect(top, METAL1, gx - 0.145, gy - 0.18, gx + 0.145, gy + 0.18)
+    square(top, VIA1, gx, gy, 0.19)
+    via2(top, gx, gy)
+    rect(top, METAL2, gx - 0.145, gy - 0.25, gx + 0.145, gy + 0.25)
+    rect(top, METAL3, gx - 0.15, gy - 0.145, gx + 0.15, y["ch1", "OZB"] + 0.15)
+    via2(top, gx, y["ch1", "OZB"])
+    reach["ch1", "OZB"].append(gx)
+    # the cap east of RX's via, on a short metal5 tongue, 1 um clear of OZB's riser
+    cf = pcell("cmim", 6.0, 6.0, "iw_vref_cmim_6_6", folder)
+    lib.add(cf)
+    fx, fy = rx + 1.0, cy + 1.0
+    top.add(gdstk.Reference(cf, (fx, fy)))
+    rect(top, METAL5, rx - 0.115, cy + 0.6, fx - 0.5, cy + 1.0)
+    # VDD: a 2 um TopMetal1 strap from the top plate to a via stack on the ntap strip
+    tx, ty = fx + 3.0, rail["VDD"]
+    rect(top, TOPMETAL1, tx - 1.0, fy + 5.0, tx + 1.0, ty + 0.21 + 0.43)
+    rect(top, METAL1, tx - 0.2, ty - 0.2, tx + 0.2, ty + 0.2)
+    stack(top, tx, ty)
+    square(top, METAL5, tx, ty, 0.62)
+    square(top, TOPVIA1, tx, ty, 0.42)
 
     # metal3 risers, and the tracks out to them
     for net, where, joined in RISERS:

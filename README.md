@@ -244,13 +244,14 @@ Each drawn cell has a configuration of kind analog of its own, with the three co
 on that block alone, biased by iw_ibias (schematic) and loaded by its next stage.
 
 Figures from `signoff run signoff/iw_vref.toml` and `signoff run signoff/iw_comparator.toml` on
-the same clone (extracted netlists; both runs end in SIGNOFF PASS):
+the layouts of the slew feed and the VDD-end switches (schematics of 6dce895; extracted netlists;
+both runs end in SIGNOFF PASS):
 
 | cell | DRC (kit's main and maximal decks) | LVS | area | wiring | row | typ | slow | fast |
 |---|---|---|---|---|---|---|---|---|
-| iw_vref | no violation | 40 devices, 7 ports match | 2576 um² | 107.0 fF | drop VDD − VREF, 380–456 mV | 412.2 mV | 436.1 mV | 400.4 mV |
-| iw_comparator | no violation | 27 devices, 8 ports match | 915 um² | 54.1 fF | input crossing at 45 mV/us to GOOD, ≤ 1.5 us | 0.81 us | 0.99 us | 0.67 us |
-| | | | | | EN falling to GOOD falling (90 %), ≥ 15 ns | 32.9 ns | 47.7 ns | 25.8 ns |
+| iw_vref | no violation | 39 devices, 7 ports match | 2576 um² | 114.2 fF | drop VDD − VREF, 380–456 mV | 412.4 mV | 436.1 mV | 404.7 mV |
+| iw_comparator | no violation | 30 devices, 9 ports match | 964 um² | 58.4 fF | input crossing at 45 mV/us to GOOD, ≤ 1.5 us | 0.71 us | 0.86 us | 0.60 us |
+| | | | | | EN falling to GOOD falling (90 %), ≥ 15 ns | 33.4 ns | 48.5 ns | 26.2 ns |
 
 The drop's limits lie inside the drops that the 16 trim codes bring to a 0.95 V trip (360 to
 460 mV by the tap ratios of the divider centred for 0.407 V): the upper one 4 mV inside, the
@@ -268,7 +269,10 @@ The input pair of iw_comparator (both series halves a side) is a common-centroid
 dummy at each end, and its PMOS load (two parallel halves a side) is matched the same way. In
 iw_vref the reference diode's two units share one diffusion row between dummies, and the sink's
 four stacks share one diffusion row between dummies, beside its cascode; the OK detector's
-pull-down is a stack of four wide units in the logic's row. Every dummy is in the schematic too, shorted. Each cell has a ptap row
+pull-down is a stack of four wide units in the logic's row. The slew cap sits over that pull-down
+beside the sink's east RX column, and RX's clamp stands on the column itself. In iw_comparator the
+hysteresis stack stands over the second stage, its O1 end on that stage's gate line. The feed's two
+switches sit at the top of the PMOS row, and HELD's inverter in a column east of it. Every dummy is in the schematic too, shorted. Each cell has a ptap row
 for its NMOS and a 1 um ntap strip in every well. The pictures are rendered from the built GDS by
 `layout/render.py`:
 
@@ -382,9 +386,9 @@ check of what its sign-off checks; the item stays open as `rule_scripts`.
 | cell | ports (in order) | job | design current at 1.2 V, typ |
 |---|---|---|---|
 | iw_ibias | VDD VSS NB PB BOK | beta multiplier (8:1 with a cascode on the ratio-8 side, 3.25 MΩ rhigh), NB and PB buffered outside the loop, start-up kick, bias-ok flag | 18 nA a unit: 36 nA core, 36 nA buffers, 5 nA cascode bias, 18 nA flag |
-| iw_vref | VDD VSS NB PB BOK VREF OK | PMOS-diode drop below VDD, cascoded sink from NB in four 0.5 um stacks that cancel part of the diode's corner shift, OK detector on its own NB copy, VREF clamp; drawn | 45 nA |
+| iw_vref | VDD VSS NB PB BOK VREF OK | PMOS-diode drop below VDD, cascoded sink from NB in four 0.5 um stacks that cancel part of the diode's corner shift, OK detector on its own NB copy, VREF clamp, a slew feed cap on the sink's cascode source; drawn | 45 nA |
 | iw_divider | VDD VSS T0 T1 T2 T3 HYS EN VTAP | 20 MΩ rhigh string, 16 geometric taps, transmission-gate tree, HYS-switched segment, EN switch at the string's VSS end, compensation caps sized with rhigh's substrate capacitance | 60 nA while EN = 1 |
-| iw_comparator | VDD VSS INP INM NB PB EN GOOD | NMOS pair in moderate inversion, two stages, GOOD = 1 while INP > INM; a 0.5 nA feed from PB into the first stage's output, switched by the second's, makes it regenerative with 1.3 to 2.6 mV of hysteresis; EN = 0 cuts both stages and a weak pull-up holds GOOD at 0; drawn | 27 nA, 45 nA while GOOD = 0 |
+| iw_comparator | VDD VSS INP INM NB PB EN GOOD HELD | NMOS pair in moderate inversion, two stages, GOOD = 1 while INP > INM; a 0.5 nA feed from PB into the first stage's output, switched at its VDD end by the second's output or by HELD, makes it regenerative with 1.3 to 2.6 mV of hysteresis; EN = 0 cuts both stages and a weak pull-up holds GOOD at 0; drawn | 27 nA, 45 nA while GOOD = 0 |
 | iw_timer | VDD VSS NB PB GOOD OK RST_N | 18 nA into 0.52 pF, Schmitt trigger, delayed DONE, RST_N = GOOD ∧ DONE ∧ OK (GOOD is HELD at the top) | 18 nA while timing, leakage after |
 | iw_osc | VDD VSS NB PB RUN CK | strobe oscillator: one charge current from PB steered into an off-phase ramp (2.02 pF) and a window ramp (0.16 pF), starved detectors biased from PB while RUN = 1, NAND latch; CK = 1 is the window | 3.8 nA running, 58 pA stopped |
 | iw_strobe | VDD VSS CK MODE RST_N GOOD EN HELD RUN | `rtl/iw_strobe.sv`, synthesised by the kit's stock flow to a latch, a flip-flop, six gates and a tie cell; `ip/iw_strobe.sp` is its netlist over the kit's standard cells | 1.0 nA leakage at typ (MODE = 0) |

@@ -623,6 +623,22 @@ wide channel, and the four failing samples rerun with it raise OK (drop 0.40 to 
   reaches O2 at xm5's drain from the east, and the stack sits under the channel: 0.81, 0.99 and
   0.67 us, with O1 at 2.73 fF of wiring and 0.31 fF to O2.
 
+## Drawing the slew feed and the VDD-end switches
+- With the switches moved to the VDD end, the stack's last drain is O1. Left under the channel,
+  it would have brought O1 9 um across the channel beside O2's track (about 1 fF more). The
+  stack now stands over xm5, with leg e on xm5's gate line where the old switch's drain was. The
+  PMOS row grew by 1.91 um (915 to 964 um²). O1 has 2.71 fF of wiring, 0.20 fF of it to O2
+  (before: 2.73 and 0.31). The extracted crossing is 0.71, 0.86 and 0.60 us (typ, slow, fast),
+  against 0.53, 0.60 and 0.48 us for the schematic.
+- The reference's cap and RX clamp stand on the sink's east RX column, the cap over the OK
+  pull-down. RX has 11.1 fF of wiring (was 8.6). Most of the rise is the cap's bottom plate:
+  1.3 fF to VSS, 0.3 fF to NB through the pull-down's gates under it, and 0.3 fF to OZB. The
+  drop is 412.4, 436.1 and 404.7 mV, the schematic's figures to 0.01 mV. The fast corner's 4 mV
+  rise from 400.4 mV therefore comes with the new devices, not with their drawing.
+- Four first-build DRC hits, fixed by larger pads: metal1 area (M1.d) at the switches' shared
+  drain and at HB's gate contact, via1 endcaps (V1.c1) at the O2 and HB gate vias, and metal2
+  area (M2.d) at the vref clamp's gate via.
+
 ## Start-up at ss, 1.32 V, 0 C: the bias overshoots
 The crossing ss_cold_high (ss, 1.32 V, 0 C, wcs passives) reads a start-up settle of 5.12 us
 against 5 us (core extracted, `.ci/run` on a clean clone of 879ac90). The drop is now inside its
