@@ -281,9 +281,18 @@ signoff run named in the README's results table unless the row names another run
        is not caused by the comparator's feed: without it the miss is 0.7957 V. VREF lags the
        0.1 V/µs fall at slow, where the narrow sink drew 0.61 of the unit.
      - serious
-     - Open, for the next issue. The 0.5 um sink draws 0.69 of the unit at ss 0 C (schematic)
-       and asserts at slow in 1.08 µs on the schematic against 1.13 µs with the narrow sink.
-     - row function at every corner (``por:spec:function`` in ``signoff/pending``)
+     - A probe of the brownout deck at slow (c30871a, core extracted) put VREF 23 mV behind its
+       static level at the trip crossing and the overdrive's zero 0.50 µs late: VREF's load to
+       VSS needs about 10 nA at 0.1 V/µs, against the sink's 9 nA. A 54 fF slew-feed cap from VDD
+       to the sink's cascode source makes the cascode sink C dV/dt more on a fall, with no DC
+       current and no change to the start-up (a cap on VREF itself slowed the start-up to 7.7 µs
+       and was not kept); RX is clamped with VREF until OK. The comparator's feed switches moved
+       to the stack's VDD end, so O1 carries no switch. Assert at slow {assert_slow} (1.59 µs before),
+       RST_N low at {function_slow} in the function bench; the comparator alone keeps {hyst} of hysteresis.
+       Design notes, "The assert at slow: VREF's lag, and a slew feed on the sink".
+     - row function at every corner (met, out of ``signoff/pending``); row assert; row
+       hysteresis of ``signoff/iw_comparator.toml`` (at least 1 mV); rows startup and
+       slow_ramp_good_edges
    * - X4
      - The start-up bench printed a settle time for a dead reference (5.96 µs with OK at
        15 µV and the drop equal to the supply), and lowsupply_violations read 0 only because
@@ -300,7 +309,21 @@ signoff run named in the README's results table unless the row names another run
        ss_fastpass): each window wakes the comparator in its bad state against the feed's
        hysteresis.
      - serious
-     - Open, for the next issue: the feed set from the register's state in the strobed mode,
-       or a defined start with decision margin in the window.
-     - rows to be added with the fix: strobed trip minus the always-on trip within ±2 mV; a
-       park 5 mV above the trip for 20 periods with no reset
+     - The feed has a second switch, on while HELD is high: in the strobed mode HELD is the last
+       sample, so each window wakes with the feed on and decides against the falling threshold;
+       in the always-on mode HELD is GOOD. Strobed trip minus the always-on trip {strobe_trip}
+       (typ, slow, fast); parked 5 mV above the always-on trip, RST_N stays at {park}. Design
+       notes, "The strobed trip: the feed from the register's state".
+     - rows strobe_trip (within ±2 mV) and strobe_park (at least 90 % over 20 windows) of
+       ``signoff/por.toml``, benches ``strobe_trip`` and ``strobe_park``
+   * - X-m1
+     - minor: the slow-ramp bench threw away a 1 s run that ended 259 ns short of its stop time.
+     - minor
+     - A run counts as whole when it ends within a millionth of its stop time.
+     - ``benches/slowramp.sp`` (rows slow_ramp_*)
+   * - X-m2
+     - minor: the feed's comment said 0.5 nA where the schematic at slow carried 0.26 nA.
+     - minor
+     - The comment gives the feed's current at the three corners from a run of the new feed
+       (0.45, 0.16 and 1.3 nA, schematic) and the hysteresis it makes.
+     - ``ip/iw_comparator.sp``; row hysteresis of ``signoff/iw_comparator.toml``

@@ -833,3 +833,67 @@ of 4441ec0 against that of c3e7fbc). No run split the two changes' shares; the r
 `signoff/pending` for the bias's own start-up work. With the divider centred, the 16 codes bring drops of 360.2 to
 459.9 mV to a 0.95 V trip, and none of the 300 die (372.7 to 456.7 mV, the old flag's two dead
 die aside) lies outside; the whole-circuit trim of `make statistics` is the measure that counts.
+
+## The assert at slow: VREF's lag, and a slew feed on the sink (review X3)
+Runs: a probe of the brownout deck at slow (ss, 1.08 V, 0 C, wcs passives) as `signoff sim`
+wrote it for c30871a (core extracted, code 4), the supply falling at 0.1 V/us from 1.08 V, with
+VREF, VTAP, O1, O2 and GOOD saved; variants of it with one device added or changed at a time.
+- What slows it. Before the fall the drop is 436.1 mV. When the supply crosses the static trip
+  (0.959 V) the drop is 412.7 mV, and when GOOD falls 402.3 mV: VREF lags by 23 to 34 mV. The
+  input overdrive (VTAP − VREF) crosses zero only 0.50 us after the supply crosses the trip, and
+  GOOD falls 1.08 us later with 45.8 mV of overdrive; RST_N is low at 0.8001 V, 1.59 us after
+  the crossing. VREF falls on the sink's current alone once the diode's current collapses: its
+  load to VSS (the comparator's input pair and the wiring, about 100 fF by the lag) needs about
+  10 nA at 0.1 V/us, and the 0.5 um sink carries 9 nA at ss 0 C.
+- Tried, on the same probe (time from the supply crossing the trip to GOOD falling):
+  - 300 fF from VDD to VREF: 1.25 us, but it slows the reference's settling after start-up
+    (startup bench: 7.68 us at slow against 4.93 us, 5.62 us at typ, 8.07 us at ss_cold_high
+    against 5.29 us in CI): not kept.
+  - the feed removed: 1.44 us; the feed's switch at the stack's VDD end: 1.48 us; the second
+    stage's PMOS at 1/1 in place of 0.3/1: 1.64 us, slower.
+  - an ideal extra sink on VREF during the fall only: 0.96 us with 5 nA, 0.58 us with 10 nA.
+- Fix: a slew feed. A 54 fF cap_cmim (`xcf`) from VDD to RX, the sink's cascode source: as the
+  supply falls the cap pulls RX down and the cascode sinks C dV/dt more from VREF (5.4 nA at
+  0.1 V/us), which is what VREF's load to VSS asks, with no DC current and no change to the
+  drop. A short NMOS (`xmcr`) holds RX at VSS until OK, as `xmcl` holds VREF: without it the
+  cap lifts RX with the supply at power-up and the sink stays off until it discharges. On the
+  probe: 0.94 us; with the feed's switches at the VDD end as well, 0.83 us. The start-up is
+  unchanged (4.93, 3.62 and 2.35 us at slow, typ and fast; 5.15 us at ss_cold_high). On a
+  rising supply the cap takes its current from the sink instead; on the 10 us ramp at slow
+  (schematic) GOOD still rises at 1.20 V, well above the static rising trip of 0.97 V.
+- The comparator's feed switches moved to the stack's VDD end, so O1 carries the stack's last
+  drain and no switch (review X3 found the closed switch's capacitance on O1 worth about 0.1 us).
+  The comparator alone crosses in 0.53, 0.60 and 0.48 us on the schematic (typ, slow, fast),
+  against 0.59, 0.67 and 0.52 us before.
+- On the schematic of 6dce895 the brownout bench at slow asserts in 0.43 us (1.107 us before,
+  review X3), and the function bench's brown-outs pull RST_N low at 0.917 V; dips at slow hold
+  99.7 %.
+
+## The strobed trip: the feed from the register's state (review X5)
+Each window woke the comparator in its bad state (O2 pulled up while EN is low), so the feed,
+switched by O2, was off, and a sample read good only past the bad-to-good threshold, about 2 mV
+higher at the input than the falling one (4.5 mV at the supply), and only after a slow decision
+near it: the strobed trip sat 7 to 9 mV above the always-on one. The feed now has a second
+switch, on while HELD is high. In the strobed mode HELD is the last sample, so a window wakes
+with the feed on and decides against the falling threshold, as the always-on comparator does; a
+bad sample drops RST_N, which ends the strobed mode. In the always-on mode HELD is GOOD, so the
+second switch adds nothing but a few ns of logic delay to the feed's cut on a falling input;
+the O2 switch still snaps GOOD through mid-supply on a rising one. An inverter in the comparator
+makes HELD's switch gate, and the comparator gained the port HELD.
+
+Two benches carry the review's cases as rows, each with its own trim pick and its own always-on
+trip (MODE = 0, 0.05 mV/us from 20 mV above a coarse trip), through `benches/strobed_start.inc`:
+`strobe_trip` lowers the supply 1 mV a period from 8 mV above that trip in MODE = 1 and takes the
+strobed trip midway between the supply at the last window that read good and at the first that
+read bad; `strobe_park` holds the supply 5 mV above the trip for 21 periods. On the schematic of
+6dce895 (`signoff sim --schematic`) the strobed trip minus the always-on one is +0.40, +0.45 and
++0.75 mV (typ, slow, fast), and at typ 28 windows parked 5 mV above held RST_N at 99.998 %.
+Two first runs of the trip bench failed on their own measures: a time printed with seven digits
+can land past the run's end, which a stop condition cuts just after the last edge, so the
+supply is read 1 us before each window's end.
+
+## The comparator's hysteresis, measured alone
+The comparator's own bench now sweeps INM through INP at 0.02 mV/us up and back, HELD tied to
+GOOD, and prints the hysteresis for a row of at least 1 mV (review X3's aim). On the schematic:
+2.02, 1.31 and 1.91 mV (typ, slow, fast); the feed carries 0.45, 0.16 and 1.3 nA with GOOD high
+(the comment beside it said 0.5 nA; review X3 read 0.26 nA at slow).
