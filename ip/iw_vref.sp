@@ -28,7 +28,8 @@ xmc VREF VC RX VSS sg13_lv_nmos w=3u l=1u ng=1
 * about what VREF's 100 fF to VSS needs (54 fF: 5 nA at 0.1 V/us, against the 9 nA sink of ss 0 C)
 xcf VDD RX cap_cmim w=6u l=6u
 * RX held at VSS until OK, as VREF is: else the cap lifts it with the supply at power-up
-xmcr RX OZB VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+* short: a 1 um channel's low threshold leaked 4 mV of drop at ff 70 C
+xmcr RX OZB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * dummies at the sink row's ends
 xmdn1 VSS VSS VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
 xmdn2 VSS VSS VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1

@@ -300,18 +300,19 @@ def build(out, folder):
     # gates (their matching) and of the channel's tracks; its top plate climbs to VDD on TopMetal1
     sink = cells["n", 0.5, 10.0]
     rx = starts["xms4a"] + columns(sink)[0][0]
-    cr = pcell("nmos", 0.3, 1.0, "iw_vref_nmos_0p3_1", folder)
-    lib.add(cr)
-    cx, cy = rx - 1.45, y["E"] + extent(sink, ACTIV)[3] + 0.6
+    cr = cells["n", 0.3, 0.13]
+    cx, cy = rx - 0.58, y["E"] + extent(sink, ACTIV)[3] + 0.6
     top.add(gdstk.Reference(cr, (cx, cy)))
     # RX: the column up to the clamp's drain and on to the cap's via
     rect(top, METAL1, rx - 0.06, y["E"] + extent(sink, ACTIV)[3] - 0.05, rx + 0.23, cy + 1.0)
     stack(top, rx + 0.085, cy + 0.8)
     # VSS: the clamp's source, west, up to the strip's rail
     rect(top, METAL1, cx, cy, cx + 0.3, rail["VSS"])
-    # OZB: the gate's stub up, a metal3 riser to OZB's track, which reaches west to it
-    gx, gy = cx + 0.84, cy + 0.3 + 0.38
-    rect(top, GATPOLY, gx - 0.15, cy + 0.48, gx + 0.15, gy)
+    # OZB: the gate's stub up and west under the source's metal1 to a contact clear of it and of
+    # the RX column, a metal3 riser to OZB's track, which reaches west to it
+    gx, gy = cx - 0.35, cy + 0.3 + 0.38
+    rect(top, GATPOLY, cx + 0.34, cy + 0.48, cx + 0.47, gy + 0.15)
+    rect(top, GATPOLY, gx, gy - 0.15, cx + 0.47, gy + 0.15)
     square(top, GATPOLY, gx, gy, 0.3)
     square(top, CONT, gx, gy, 0.16)
     rect(top, METAL1, gx - 0.145, gy - 0.18, gx + 0.145, gy + 0.18)

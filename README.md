@@ -244,12 +244,12 @@ Each drawn cell has a configuration of kind analog of its own, with the three co
 on that block alone, biased by iw_ibias (schematic) and loaded by its next stage.
 
 Figures from `signoff run signoff/iw_vref.toml` and `signoff run signoff/iw_comparator.toml` on
-the layouts of the slew feed and the VDD-end switches (schematics of 6dce895; extracted netlists;
-both runs end in SIGNOFF PASS):
+the layouts of the slew feed and the VDD-end switches (schematics of 6dce895, iw_vref's with its
+RX clamp at 0.3/0.13; extracted netlists; both runs end in SIGNOFF PASS):
 
 | cell | DRC (kit's main and maximal decks) | LVS | area | wiring | row | typ | slow | fast |
 |---|---|---|---|---|---|---|---|---|
-| iw_vref | no violation | 39 devices, 7 ports match | 2576 um² | 114.2 fF | drop VDD − VREF, 380–456 mV | 412.4 mV | 436.1 mV | 404.7 mV |
+| iw_vref | no violation | 39 devices, 7 ports match | 2576 um² | 114.3 fF | drop VDD − VREF, 380–456 mV | 412.2 mV | 436.1 mV | 400.7 mV |
 | iw_comparator | no violation | 30 devices, 9 ports match | 964 um² | 58.4 fF | input crossing at 45 mV/us to GOOD, ≤ 1.5 us | 0.71 us | 0.86 us | 0.60 us |
 | | | | | | EN falling to GOOD falling (90 %), ≥ 15 ns | 33.4 ns | 48.5 ns | 26.2 ns |
 

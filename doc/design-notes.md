@@ -635,6 +635,8 @@ wide channel, and the four failing samples rerun with it raise OK (drop 0.40 to 
   1.3 fF to VSS, 0.3 fF to NB through the pull-down's gates under it, and 0.3 fF to OZB. The
   drop is 412.4, 436.1 and 404.7 mV, the schematic's figures to 0.01 mV. The fast corner's 4 mV
   rise from 400.4 mV therefore comes with the new devices, not with their drawing.
+- The RX clamp is now 0.3/0.13, as VREF's is: at ff 70 C the 1 um channel's low threshold
+  leaked 4.3 mV of drop (schematic at fast: 404.7 mV, 400.4 without it, 400.7 with the short one).
 - Four first-build DRC hits, fixed by larger pads: metal1 area (M1.d) at the switches' shared
   drain and at HB's gate contact, via1 endcaps (V1.c1) at the O2 and HB gate vias, and metal2
   area (M2.d) at the vref clamp's gate via.
