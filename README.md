@@ -388,7 +388,7 @@ check of what its sign-off checks; the item stays open as `rule_scripts`.
 | iw_ibias | VDD VSS NB PB BOK | beta multiplier (8:1 with a cascode on the ratio-8 side, 3.25 MΩ rhigh), NB and PB buffered outside the loop, start-up kick, bias-ok flag | 18 nA a unit: 36 nA core, 36 nA buffers, 5 nA cascode bias, 18 nA flag |
 | iw_vref | VDD VSS NB PB BOK VREF OK | PMOS-diode drop below VDD, cascoded sink from NB in four 0.5 um stacks that cancel part of the diode's corner shift, OK detector on its own NB copy, VREF clamp, a slew feed cap on the sink's cascode source; drawn | 45 nA |
 | iw_divider | VDD VSS T0 T1 T2 T3 HYS EN VTAP | 20 MΩ rhigh string, 16 geometric taps, transmission-gate tree, HYS-switched segment, EN switch at the string's VSS end, compensation caps sized with rhigh's substrate capacitance | 60 nA while EN = 1 |
-| iw_comparator | VDD VSS INP INM NB PB EN GOOD HELD | NMOS pair in moderate inversion, two stages, GOOD = 1 while INP > INM; a 0.5 nA feed from PB into the first stage's output, switched at its VDD end by the second's output or by HELD, makes it regenerative with 1.3 to 2.6 mV of hysteresis; EN = 0 cuts both stages and a weak pull-up holds GOOD at 0; drawn | 27 nA, 45 nA while GOOD = 0 |
+| iw_comparator | VDD VSS INP INM NB PB EN GOOD HELD | NMOS pair in moderate inversion, two stages, GOOD = 1 while INP > INM; a feed from PB into the first stage's output (0.16 to 1.3 nA over the corners), switched at its VDD end by the second's output or by HELD, makes it regenerative with 1.5 to 2.2 mV of hysteresis (extracted, alone); EN = 0 cuts both stages and a weak pull-up holds GOOD at 0; drawn | 27 nA, 45 nA while GOOD = 0 |
 | iw_timer | VDD VSS NB PB GOOD OK RST_N | 18 nA into 0.52 pF, Schmitt trigger, delayed DONE, RST_N = GOOD ∧ DONE ∧ OK (GOOD is HELD at the top) | 18 nA while timing, leakage after |
 | iw_osc | VDD VSS NB PB RUN CK | strobe oscillator: one charge current from PB steered into an off-phase ramp (2.02 pF) and a window ramp (0.16 pF), starved detectors biased from PB while RUN = 1, NAND latch; CK = 1 is the window | 3.8 nA running, 58 pA stopped |
 | iw_strobe | VDD VSS CK MODE RST_N GOOD EN HELD RUN | `rtl/iw_strobe.sv`, synthesised by the kit's stock flow to a latch, a flip-flop, six gates and a tie cell; `ip/iw_strobe.sp` is its netlist over the kit's standard cells | 1.0 nA leakage at typ (MODE = 0) |

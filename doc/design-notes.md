@@ -894,6 +894,24 @@ Two first runs of the trip bench failed on their own measures: a time printed wi
 can land past the run's end, which a stop condition cuts just after the last edge, so the
 supply is read 1 us before each window's end.
 
+With the core extracted (`signoff run signoff/por.toml` in the work tree, 2d05f41's circuit) the
+difference read +1.13, +0.45 and +2.17 mV, the fast one over its ±2 mV. Probes of that run's deck
+at fast, the supply held 1.5, 2.5 and 3.5 mV above the always-on trip:
+- Each window begins with the tap at the supply (the string floats while EN is low) and the
+  comparator overloaded. The string's compensation divides a supply step, not the EN step at its
+  bottom, where rhigh's capacitance to the substrate counts the other way: the tap starts 150 to
+  180 mV high and settles with a time constant near 5 us (the divider alone at fast: 0.7 mV off
+  after 30 us, 0.1 mV after 40 us). At 0.975 V the window at fast is 33.8 us (43 us at 1.32 V).
+- A sample 2.5 mV above read good 31.6 us into the window, 1.5 mV above never. A window of 42 us
+  (window cap 11.4 um) read good at 1.5 mV after 35.5 us in the held probe, but the trip bench
+  on it still read +2.06 mV, and +2.02 mV with the window at 69 us (window and off-phase caps 13
+  and 42.4 um): once GOOD rises near the threshold, the pair's kickback moves VREF by about
+  1.3 mV up and then 1 mV down over several us, and GOOD can fall back before the sample. The
+  oscillator was left as it was.
+- The rest was the reference figure: at 0.05 mV/us the always-on comparator decides tens of us
+  after its threshold, so its trip reads low by about a mV. The bench now ends the always-on
+  search with a 0.01 mV/us pass over 5 mV around the 0.05 mV/us trip.
+
 ## The comparator's hysteresis, measured alone
 The comparator's own bench now sweeps INM through INP at 0.02 mV/us up and back, HELD tied to
 GOOD, and prints the hysteresis for a row of at least 1 mV (review X3's aim). On the schematic:
