@@ -287,8 +287,10 @@ signoff run named in the README's results table unless the row names another run
        to the sink's cascode source makes the cascode sink C dV/dt more on a fall, with no DC
        current and no change to the start-up (a cap on VREF itself slowed the start-up to 7.7 µs
        and was not kept); RX is clamped with VREF until OK. The comparator's feed switches moved
-       to the stack's VDD end, so O1 carries no switch. Assert at slow {assert_slow} (1.59 µs before),
-       RST_N low at {function_slow} in the function bench; the comparator alone keeps {hyst} of hysteresis.
+       to the stack's VDD end, so O1 carries no switch. With the core extracted (``.ci/run`` of
+       fbb79cc) the assert at slow is 0.83 µs (1.59 µs on 4441ec0), the function bench's
+       brown-outs pull RST_N low at 0.877 V at slow, and the comparator alone keeps 1.48 to
+       2.22 mV of hysteresis.
        Design notes, "The assert at slow: VREF's lag, and a slew feed on the sink".
      - row function at every corner (met, out of ``signoff/pending``); row assert; row
        hysteresis of ``signoff/iw_comparator.toml`` (at least 1 mV); rows startup and
@@ -311,8 +313,9 @@ signoff run named in the README's results table unless the row names another run
      - serious
      - The feed has a second switch, on while HELD is high: in the strobed mode HELD is the last
        sample, so each window wakes with the feed on and decides against the falling threshold;
-       in the always-on mode HELD is GOOD. Strobed trip minus the always-on trip {strobe_trip}
-       (typ, slow, fast); parked 5 mV above the always-on trip, RST_N stays at {park}. Design
+       in the always-on mode HELD is GOOD. In the ``.ci/run`` of fbb79cc (core extracted) the
+       strobed trip lies +1.14, +0.45 and +0.82 mV from the always-on one (typ, slow, fast), and
+       parked 5 mV above it for 26 to 30 windows RST_N stays at 99.997 % or more. Design
        notes, "The strobed trip: the feed from the register's state".
      - rows strobe_trip (within ±2 mV) and strobe_park (at least 90 % over 20 windows) of
        ``signoff/por.toml``, benches ``strobe_trip`` and ``strobe_park``

@@ -29,7 +29,7 @@ CONFIGS = ("por", "iw_vref", "iw_comparator")
 # benches of the whole circuit: signoff calls their netlist schematic, though the drawn core in it
 # is extracted
 WHOLE = {"trim", "ramp", "brownout", "iq", "untrimmed", "dips", "function", "startup", "slowramp",
-         "strobe", "model"}
+         "strobe", "strobe_trip", "strobe_park", "model"}
 
 
 class DatasheetError(Exception):

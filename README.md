@@ -14,8 +14,11 @@ temperature coefficient with the beta multiplier's current. Its sink copies the 
 diode's, so the sink draws less at ss and more at ff and cancels part of the diode's own corner
 shift, enough for the 4-bit trim to reach every combination of MOS corner and passives; over
 whole die of the kit's process statistics, which draw the narrow-width term apart, they spread
-the drop almost as little as a sink of the NB diode's own width. The
-comparator, regenerative through a small switched feed, trips where VDD − VREF equals the
+the drop almost as little as a sink of the NB diode's own width. A 54 fF cap from VDD to the
+sink's cascode source (a slew feed) makes the sink draw what VREF's load needs on a falling
+supply, so VREF follows a fast sag at every corner. The comparator, regenerative through a small
+switched feed that HELD also holds on (so a strobed window decides at the always-on falling
+threshold), trips where VDD − VREF equals the
 supply's share across the top of an rhigh divider, so the falling trip is drop / (1 − r), with r
 the tap ratio that the trim code selects. HELD (GOOD itself in the always-on mode) shorts a
 bottom segment of the divider, which gives every code the same ratio of rising to falling trip;
@@ -54,7 +57,7 @@ oscillator. OK, the timer and the reset driver stay on in both modes.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 4441ec0 (2026-12-26), which ran `make layout`
+Figures from `.ci/run` on a clean clone of commit fbb79cc (2026-12-26), which ran `make layout`
 and `signoff run` on each configuration, with iw_vref and iw_comparator extracted from their
 drawn layouts and iw_ibias, iw_divider, iw_timer, iw_osc and iw_strobe (the flow's synthesised
 netlist over the kit's standard cells) simulated as schematics with estimated wire loads
@@ -67,32 +70,34 @@ SIGNOFF OPEN (the start-up row at ss_cold_high, pending).
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
-| falling trip after trim | 920–980 mV | 947.4 mV | 955.5 mV | 962.5 mV |
-| hysteresis | 60–140 mV | 83.2 mV | 85.1 mV | 83.1 mV |
-| reset hold, 10 us ramp, worst of codes 0 and 15 | ≤ 10 % | 0.0079 % | 7.3 % | 0.0045 % |
-| reset hold, 1 ms ramp, worst of codes 0 and 15 | ≤ 10 % | 0.00035 % | 0.00096 % | 0.0028 % |
-| release after 1.15 V, 10 us ramp, latest of codes 0 and 15 | 5–50 us | 22.3 us | 37.5 us | 11.2 us |
-| assert at 0.1 V/us | ≤ 3 us | 1.31 us | 1.59 us | 0.90 us |
-| quiescent current at 1.2 V, MODE = 0 | ≤ 500 nA | 242.4 nA | – | 482.7 nA (project row iq_fast) |
-| untrimmed trip sigma, 30 samples, code 8 | ≤ 15 mV | 8.48 mV | – | – |
+| falling trip after trim | 920–980 mV | 948.6 mV | 956.9 mV | 963.1 mV |
+| hysteresis | 60–140 mV | 81.9 mV | 82.9 mV | 82.4 mV |
+| reset hold, 10 us ramp, worst of codes 0 and 15 | ≤ 10 % | 0.0082 % | 7.3 % | 0.0045 % |
+| reset hold, 1 ms ramp, worst of codes 0 and 15 | ≤ 10 % | 0.00035 % | 0.00087 % | 0.0028 % |
+| release after 1.15 V, 10 us ramp, latest of codes 0 and 15 | 5–50 us | 22.0 us | 36.8 us | 11.1 us |
+| assert at 0.1 V/us | ≤ 3 us | 0.72 us | 0.83 us | 0.56 us |
+| quiescent current at 1.2 V, MODE = 0 | ≤ 500 nA | 242.4 nA | – | 483.2 nA (project row iq_fast) |
+| untrimmed trip sigma, 30 samples, code 8 | ≤ 15 mV | 8.36 mV | – | – |
 | dips at 1.08 V, 150 mV / 100 ns at 1 MHz (stretch) | ≥ 10 % | 99.8 % | 99.7 % | 99.8 % |
-| trip drift at 0 / 70 C (stretch) | ±15 mV | +3.0 / -4.4 mV | +6.4 / -11.0 mV | -3.2 / +9.2 mV |
+| trip drift at 0 / 70 C (stretch) | ±15 mV | +3.0 / -4.4 mV | +6.5 / -11.1 mV | -3.2 / +9.2 mV |
 | function, whole sequence, MODE = 0 | 0 misses | 0 | 0 | 0 |
-| start-up settle after 0.9 V, 10 us ramp | ≤ 5 us | 3.86 us | 4.93 us | 3.51 us |
+| start-up settle after 0.9 V, 10 us ramp | ≤ 5 us | 3.63 us | 4.95 us | 2.33 us |
 | start-up settle after 0.9 V, 1 ms ramp | ≤ 5 us | 0 us | 0 us | 0 us |
-| model against transistors, falling trip | ±10 mV | -1.47 mV | -1.25 mV | -1.58 mV |
+| model against transistors, falling trip | ±10 mV | -1.46 mV | -1.28 mV | -1.64 mV |
 | logic bench failures / reset test unknown outputs | 0 / 0 | 0 / 0 | – | – |
 | flow: route violations, setup / hold slack (slow and fast, 5 % derate) | 0, ≥ 0 ns | 0, 999.9 / 14.85 ns | – | – |
-| 100 ms ramp: reset hold until GOOD (project row) | ≤ 10 % | 0.00027 % | 5.8e-05 % | 0.0028 % |
-| 100 ms ramp: release after GOOD's last rising edge (project row) | 5–50 us | 17.5 us | 29.6 us | 8.8 us |
-| 100 ms ramp: GOOD against the static rising trip (project row) | ±5 mV | -1.1 mV | -1.5 mV | -0.9 mV |
+| 100 ms ramp: reset hold until GOOD (project row) | ≤ 10 % | 0.017 % | 5.8e-05 % | 0.018 % |
+| 100 ms ramp: release after GOOD's last rising edge (project row) | 5–50 us | 17.6 us | 29.6 us | 8.9 us |
+| 100 ms ramp: GOOD against the static rising trip (project row) | ±5 mV | -1.1 mV | -1.3 mV | -1.3 mV |
 | 100 ms ramp: GOOD's rising edges through half the supply (project row) | exactly 1 | 1 | 1 | 1 |
 
-The function row is met at slow by a thin margin: its two brown-outs pull RST_N low at a supply
-of 0.8001 and 0.8002 V, against the bench's 0.8 V (0.819 V at fast, 0.873 V at typ), 1.50 us after
-the supply passes 0.95 V. It missed at 0.7986 V with the narrow sink of c3e7fbc; the 0.5 um sink
-draws more at ss and 0 C, so VREF follows the 0.1 V/us fall a little better (design review X3,
-which stays open for its own repair).
+The function row is met at every corner with margin: its two brown-outs pull RST_N low at a
+supply of 0.877 V at slow (0.878 V at typ, 0.908 V at fast), against the bench's 0.8 V; on
+4441ec0 it was 0.8001 V at slow (design review X3). The reference's sink now carries a 54 fF slew
+feed from VDD to its cascode's source, which sinks C dV/dt more from VREF on a falling supply, so
+VREF follows a 0.1 V/us fall where the sink's 9 nA at ss and 0 C alone could not; and the
+comparator's feed switches sit at the VDD end of its stack, off O1 (design notes, "The assert at
+slow: VREF's lag, and a slew feed on the sink").
 
 The start-up figure of 0 on the 1 ms ramp means that the bias and the drop were settled before
 the supply reached 0.9 V. On the 10 us ramp GOOD rises late rather than early, because the
@@ -105,9 +110,7 @@ RST_N at 30 mV at 0.40 V and below 1 mV from 0.42 V); the coupling through those
 likely cause and was not traced further (design review W4). The always-on current at fast (ff,
 70 C, 1.2 V) includes about 32 nA of logic leakage.
 
-The untrimmed row's 30 samples read 8.48 mV on 4441ec0. `make mismatch` (the same row on 200
-samples, seed 7) was not rerun on this design; its last full run (σ = 8.93 mV) was on commit
-5b4b6f8, before the reference's redesign.
+The untrimmed row's 30 samples read 8.36 mV on fbb79cc. MISMATCH_LINE
 
 ### Whole die of the kit's process statistics
 
@@ -116,16 +119,17 @@ then `python3 benches/statistical.py --summary build/statistics --expect 100`) d
 seeds 10001 to 10100, from the kit's process-statistics sections for MOS, rhigh and cap_cmim
 together with each model's mismatch (`benches/die.py`), runs six die side by side, trims each
 with the core extracted at 27 C by the trim bench's own search, and keeps the code at 0 and 70 C,
-where it also checks that OK rises. On commit f814d72 (the circuit and benches of 4441ec0) it took
-72 min of wall time on 8 cores shared with the model's runs and CI:
+where it also checks that OK rises. On commit 2d05f41, whose circuit, layouts and statistics benches
+are those of fbb79cc, it took 87 min of wall time (285 CPU-minutes) at four die side by side
+(`make statistics DIE=100 JOBS=4`), on 8 cores shared with `.ci/run` of fbb79cc:
 
 | figure | result |
 |---|---|
 | die that no code trims to 950 ± 30 mV at 27 C | 0 of 100 |
 | die whose OK never rises (27, 0 or 70 C) | 0 of 100 |
-| die whose trimmed trip leaves 920–980 mV at 0 or 70 C | 0 of 100 (farthest 973.3 mV, seed 10100 at 70 C) |
-| untrimmed trip, code 8, 27 C: mean, sigma | 963.1 mV, 35.37 mV |
-| the drop where GOOD falls, code 8, 27 C: mean, sigma | 412.6 mV, 14.66 mV |
+| die whose trimmed trip leaves 920–980 mV at 0 or 70 C | 0 of 100 (farthest 974.8 mV, seed 10100 at 70 C) |
+| untrimmed trip, code 8, 27 C: mean, sigma | 964.7 mV, 34.97 mV |
+| the drop where GOOD falls, code 8, 27 C: mean, sigma | 412.5 mV, 14.60 mV |
 
 The untrimmed sigma here is the process's and the mismatch's together, which the trim takes out;
 the specification's untrimmed row is mismatch alone. Seed 10100 is one of the two die that the
@@ -142,14 +146,16 @@ and iw_osc biased by iw_ibias (iw_osc bench); schematic, with the drawn core ext
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
-| power-up in MODE = 1: release after GOOD | 5–50 us | 19.1 us | 30.0 us | 18.5 us |
+| power-up in MODE = 1: release after GOOD | 5–50 us | 19.1 us | 30.0 us | 10.4 us |
 | rising edges of RST_N to 100 us after release (T2) | exactly 1 | 1 | 1 | 1 |
 | lowest RST_N at 1.00 V, first window (S2) | ≥ 90 % | 100.00 % | 100.00 % | 100.00 % |
 | lowest RST_N at 1.00 V, after windows at the supply (S2) | ≥ 90 % | 100.00 % | 100.00 % | 100.00 % |
 | 1 mV/us sag: latency over period + window (T1) | ≤ 1 | 0.18 | 0.50 | 0.50 |
 | supply parked at 0.80 V: highest RST_N (T1) | ≤ 10 % | 5e-06 % | 2e-06 % | 0.00015 % |
 | sag to 0.5 V in an off phase, back to 0.93 V: highest RST_N (T3) | ≤ 10 % | 0.0001 % | 0.0003 % | 0.0008 % |
-| mean supply current over a period, MODE = 1 (T4) | ≤ 500 nA | 170.4 nA | 103.0 nA | 410.8 nA |
+| mean supply current over a period, MODE = 1 (T4) | ≤ 500 nA | 170.4 nA | 103.0 nA | 411.4 nA |
+| strobed falling trip minus the always-on one (X5) | ±2 mV | +1.14 mV | +0.45 mV | +0.82 mV |
+| supply parked 5 mV above the always-on trip, 20 windows: lowest RST_N (X5) | ≥ 90 % | 99.998 % | 99.998 % | 99.997 % |
 | iw_osc window | ≥ 30 us (≥ 65 us slow) | 73.3 us | 104.0 us | 43.0 us |
 | iw_osc period | 400–2500 us | 996 us | 1395 us | 589 us |
 | iw_osc period over window | 10–20 | 13.6 | 13.4 | 13.7 |
@@ -166,12 +172,22 @@ and 319 us after the supply passed 0.98 V (typ, slow, fast), at the end of the n
 In the Icarus bench the same cases pass on the RTL and on the synthesised gates (row
 logic_bench), and the reset test finds no unknown output on either (row logic_reset).
 
+The rows strobe_trip and strobe_park (design review X5) run benches of their own, each with its
+trim pick and its own always-on falling trip (MODE = 0, ending with a 0.01 mV/us pass). The strobe_trip bench
+lowers the supply 1 mV a period from 8 mV above that trip in MODE = 1 and takes the strobed trip
+midway between the supply at the last window that read good and at the first that read bad
+(always-on trips of 950.6, 960.6 and 964.9 mV at typ, slow and fast, the strobed ones 1.1, 0.5
+and 0.8 mV above). The strobe_park bench holds the supply 5 mV above the always-on trip for 21
+estimated periods (26 to 30 windows) and reads the lowest RST_N. In the strobed mode the
+comparator's feed is held on by HELD, the last sample, so each window decides against the
+always-on falling threshold rather than from the comparator's off state.
+
 Current table, at each corner's own supply and temperature unless noted (nA):
 
 | line | typ | slow | fast | from |
 |---|---|---|---|---|
-| whole circuit, MODE = 0, 1.2 V, released (rows iq, iq_fast) | 242.4 | – | 482.7 | iq bench |
-| whole circuit, MODE = 1, mean over one period (row strobe_iq) | 170.4 | 103.0 | 410.8 | strobe bench |
+| whole circuit, MODE = 0, 1.2 V, released (rows iq, iq_fast) | 242.4 | – | 483.2 | iq bench |
+| whole circuit, MODE = 1, mean over one period (row strobe_iq) | 170.4 | 103.0 | 411.4 | strobe bench |
 | iw_strobe leakage, MODE = 0, released | 1.05 | 0.08 | 32.2 | strobe bench, logic alone |
 | iw_strobe leakage, MODE = 1, off phase | 1.31 | 0.09 | 45.7 | strobe bench, logic alone |
 | iw_osc running, mean over one period | 3.77 | 1.81 | 11.9 | iw_osc bench |
@@ -232,26 +248,28 @@ The fitted figures, the failures by cause and by process region, and the picked 
 `make datasheet` runs the sign-off, `make statistics` and the model and writes `doc/datasheet.md`
 and its curves (`doc/trip_temperature.png`, `doc/trip_code.png`, `doc/corners.png`) with
 `doc/gen_datasheet.py`; each figure there is marked model, schematic, core extracted, extracted
-or logic and flow, and the page names its runs and commit. The standalone `make datasheet` was
-not run on this design: the committed datasheet was written by `python3 doc/gen_datasheet.py
---build <clone>/build` from the sign-off folders of the `.ci/run` of 4441ec0, with the
-statistics summary and the model's folder of the runs above (f814d72, the same circuit) copied
-into that build folder.
+or logic and flow, and the page names its runs and commit. On this design its three
+prerequisites were run on their own and the recipe after them: the sign-off by the `.ci/run` of
+fbb79cc, `make statistics` and `make model` on 2d05f41 (the same circuit, layouts and the benches
+that they run), then `python3 doc/gen_datasheet.py --build <clone of fbb79cc>/build` with those
+two folders copied into that build folder. A single standalone `make datasheet`, which would run
+all three again one after another, was not run.
 
 ### The drawn core
 
 Each drawn cell has a configuration of kind analog of its own, with the three corners and one row
 on that block alone, biased by iw_ibias (schematic) and loaded by its next stage.
 
-Figures from `signoff run signoff/iw_vref.toml` and `signoff run signoff/iw_comparator.toml` on
-the layouts of the slew feed and the VDD-end switches (schematics of 6dce895, iw_vref's with its
-RX clamp at 0.3/0.13; extracted netlists; both runs end in SIGNOFF PASS):
+Figures from `signoff run signoff/iw_vref.toml` and `signoff run signoff/iw_comparator.toml` in
+the `.ci/run` of fbb79cc, on the layouts of the slew feed and the VDD-end switches (extracted
+netlists; both runs end in SIGNOFF PASS):
 
 | cell | DRC (kit's main and maximal decks) | LVS | area | wiring | row | typ | slow | fast |
 |---|---|---|---|---|---|---|---|---|
 | iw_vref | no violation | 39 devices, 7 ports match | 2576 um² | 114.3 fF | drop VDD − VREF, 380–456 mV | 412.2 mV | 436.1 mV | 400.7 mV |
 | iw_comparator | no violation | 30 devices, 9 ports match | 964 um² | 58.4 fF | input crossing at 45 mV/us to GOOD, ≤ 1.5 us | 0.71 us | 0.86 us | 0.60 us |
 | | | | | | EN falling to GOOD falling (90 %), ≥ 15 ns | 33.4 ns | 48.5 ns | 26.2 ns |
+| | | | | | hysteresis on a 0.02 mV/us sweep, HELD tied to GOOD, ≥ 1 mV | 2.22 mV | 1.48 mV | 2.12 mV |
 
 The drop's limits lie inside the drops that the 16 trim codes bring to a 0.95 V trip (360 to
 460 mV by the tap ratios of the divider centred for 0.407 V): the upper one 4 mV inside, the
@@ -310,9 +328,10 @@ specification's ranges allow, with the drawn core extracted, on the circuit of c
 code found at 27 C for its process and passives. The trim, ramp and reset rows sweep their own
 supply, so at those rows ff_hot_low equals fast and ss_cold_high equals slow. The table is from
 the narrow reference sink and the old bias-ok flag; `make crossings` was not rerun on the 0.5 um
-sink and the one-width flag, and only the crossings' rows of `signoff/crossings.toml` (start-up
-at ss_cold_high and x2_narrow, trip and hysteresis at ss_fastpass and ff_slowpass) ran on them, in
-CI.
+sink, the one-width flag or the slew feed, and only the crossings' rows of `signoff/crossings.toml`
+ran on them, in CI (fbb79cc): start-up 5.16 us at ss_cold_high (pending) and 3.62 us at
+x2_narrow, trip after trim 955.9 and 934.4 mV and hysteresis 80.9 and 80.8 mV at ss_fastpass and
+ff_slowpass.
 
 | crossing | process, supply, temp, passives | start-up ≤ 5 us | trip after trim 920–980 mV (code) | hysteresis | assert ≤ 3 us | release 5–50 us, codes 0 / 15 | iq (recorded) | iw_osc window ≥ 30 us |
 |---|---|---|---|---|---|---|---|---|
@@ -341,18 +360,15 @@ widths never rose on that die (design notes, "The bias-ok flag on one channel wi
 
 ### The whole of CI
 
-`.ci/run` on a clean clone of commit 4441ec0, with the shared folder beside it and an empty HOME,
-on 8 cores shared with `make statistics` and the model's block runs, took 3434 s of wall time
-(57 min) and 180 CPU-minutes (the shell's `time`), and exited 0: pytest (143 tests passed),
-`make layout`, then `signoff run` on crossings (SIGNOFF OPEN: the start-up row at ss_cold_high,
-pending, 5.29 us; x2_narrow, trip and hysteresis at ss_fastpass and ff_slowpass met),
-iw_comparator and iw_vref (both SIGNOFF PASS, each with its layout fault caught) and por (SIGNOFF
-PASS: 38 of 38 rows met, its four planted faults caught). The strobe bench at slow sets the
-run's length. On the later commits d7c4884 (the same circuit and benches; the iw_vref drop row's
-upper limit tightened to 456 mV, the datasheet generator and the documents) and 4e81dbb (one
-instance writer for the model and reference-die benches), `.ci/run` on a clean clone with an
-empty HOME, on an otherwise idle machine, took 2058 s (171 CPU-minutes) and 2025 s (166
-CPU-minutes) of wall time, exited 0 both times, and ended with the same verdicts and figures.
+`.ci/run` on a clean clone of commit fbb79cc, with the shared folder beside it and an empty HOME,
+on 8 cores shared with `make statistics` (four die at a time) and then the model's block runs,
+took 3566 s of wall time (59 min) and 261 CPU-minutes (the shell's `time`: 260 user, 1.4
+system), and exited 0: pytest (144 tests passed), `make layout`, then `signoff run` on crossings
+(SIGNOFF OPEN: the start-up row at ss_cold_high, pending, 5.16 us; x2_narrow, trip and hysteresis
+at ss_fastpass and ff_slowpass met), iw_comparator and iw_vref (both SIGNOFF PASS, each with its
+layout fault caught) and por (SIGNOFF PASS: 40 of 40 rows met, its four planted faults caught).
+The strobe_park bench (13 to 16 min a corner here) and the strobe bench (13 to 16 min) set the run's length. On an
+otherwise idle machine the runs of 4e81dbb took about 34 min; this run was not repeated alone.
 
 The planted faults, each a patch that signoff applies to a copy:
 
@@ -366,7 +382,7 @@ The planted faults, each a patch that signoff applies to a copy:
 | `bias_flag_held_low.patch` | the bias-ok buffer's output PMOS has its source on VSS, so BOK never rises, OK stays low and VREF stays clamped | row startup (1000 us, the bench's miss, at typ, slow and fast on both ramps) |
 
 Open items, all in `signoff/pending`, which CI prints: the start-up at ss, 0 C, 1.32 V misses by
-0.29 us (crossings, above); the nine corner combinations pick codes 0 to 15 rather than the aimed 2
+0.16 us (crossings, above); the nine corner combinations pick codes 0 to 15 rather than the aimed 2
 to 13 (`trim_centre`, above); iw_ibias draws about 95 nA against the specification's about 30 nA,
 36 of it in the output buffers that keep the start-up row met and 18 in the bias-ok flag; the
 oscillator's window has no figure at ss_hot. The specification also asks for two of the kit's

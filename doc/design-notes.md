@@ -860,7 +860,8 @@ VREF, VTAP, O1, O2 and GOOD saved; variants of it with one device added or chang
   drop. A short NMOS (`xmcr`) holds RX at VSS until OK, as `xmcl` holds VREF: without it the
   cap lifts RX with the supply at power-up and the sink stays off until it discharges. On the
   probe: 0.94 us; with the feed's switches at the VDD end as well, 0.83 us. The start-up is
-  unchanged (4.93, 3.62 and 2.35 us at slow, typ and fast; 5.15 us at ss_cold_high). On a
+  unchanged (`signoff sim` of the startup bench with the cap and the clamp added to c30871a's
+  deck: 4.93, 3.62 and 2.35 us at slow, typ and fast; 5.15 us at ss_cold_high). On a
   rising supply the cap takes its current from the sink instead; on the 10 us ramp at slow
   (schematic) GOOD still rises at 1.20 V, well above the static rising trip of 0.97 V.
 - The comparator's feed switches moved to the stack's VDD end, so O1 carries the stack's last
@@ -870,6 +871,13 @@ VREF, VTAP, O1, O2 and GOOD saved; variants of it with one device added or chang
 - On the schematic of 6dce895 the brownout bench at slow asserts in 0.43 us (1.107 us before,
   review X3), and the function bench's brown-outs pull RST_N low at 0.917 V; dips at slow hold
   99.7 %.
+- With the core drawn and extracted (`.ci/run` of fbb79cc): assert 0.72, 0.83 and 0.56 us (typ,
+  slow, fast; 1.59 us at slow on 4441ec0), RST_N low at 0.877 V at slow in the function bench,
+  start-up 4.95 us at slow and 5.16 us at ss_cold_high (5.29 us on 4441ec0, still pending).
+- The RX clamp was drawn first as a 0.3/1: a 1 um channel's low threshold leaked enough at ff,
+  70 C to lift the drop 4.3 mV, and the trip drift at fast read +17.0 mV against the ±15 mV
+  stretch row (`signoff run signoff/por.toml` in the work tree with that clamp); as a 0.3/0.13,
+  like VREF's clamp, it reads +9.2 mV (`.ci/run` of fbb79cc).
 
 ## The strobed trip: the feed from the register's state (review X5)
 Each window woke the comparator in its bad state (O2 pulled up while EN is low), so the feed,
@@ -894,7 +902,8 @@ Two first runs of the trip bench failed on their own measures: a time printed wi
 can land past the run's end, which a stop condition cuts just after the last edge, so the
 supply is read 1 us before each window's end.
 
-With the core extracted (`signoff run signoff/por.toml` in the work tree, 2d05f41's circuit) the
+With the core extracted (`signoff run signoff/por.toml` in the work tree at c09b689, the RX clamp
+still a 0.3/1) the
 difference read +1.13, +0.45 and +2.17 mV, the fast one over its ±2 mV. Probes of that run's deck
 at fast, the supply held 1.5, 2.5 and 3.5 mV above the always-on trip:
 - Each window begins with the tap at the supply (the string floats while EN is low) and the
@@ -910,7 +919,9 @@ at fast, the supply held 1.5, 2.5 and 3.5 mV above the always-on trip:
   oscillator was left as it was.
 - The rest was the reference figure: at 0.05 mV/us the always-on comparator decides tens of us
   after its threshold, so its trip reads low by about a mV. The bench now ends the always-on
-  search with a 0.01 mV/us pass over 5 mV around the 0.05 mV/us trip.
+  search with a 0.01 mV/us pass over 5 mV around the 0.05 mV/us trip. With it, in the `.ci/run`
+  of fbb79cc: +1.14, +0.45 and +0.82 mV (typ, slow, fast), and the park held RST_N at 99.997 %
+  or more over 26 to 30 windows at each corner.
 
 ## The comparator's hysteresis, measured alone
 The comparator's own bench now sweeps INM through INP at 0.02 mV/us up and back, HELD tied to
