@@ -153,6 +153,20 @@ def process_source(yields):
         raise DatasheetError("garbled yield estimate: process spread") from None
 
 
+def read_mismatch(build):
+    """the untrimmed row of make mismatch, or None where build/mismatch holds no run"""
+    path = Path(build) / "mismatch" / "spec" / "values.csv"
+    if not path.is_file():
+        return None
+    rows = read_values(path).get("untrimmed_spread")
+    if not rows or len(rows) != 1:
+        raise DatasheetError(f"garbled mismatch run {path}: one untrimmed_spread figure expected")
+    (where, (value, unit, source)), = rows.items()
+    if unit != "mV" or not re.fullmatch(r"typ, sigma of \d+ samples", where):
+        raise DatasheetError(f"garbled mismatch run {path}: {where}, {unit}")
+    return where.split(", ", 1)[1], value, source
+
+
 def read_statistics(build):
     """make statistics' summary of the whole die: its lines from the untrimmed spread to the count"""
     path = Path(build) / "statistics" / "summary.md"
@@ -340,6 +354,7 @@ def compose(build, out, source_commit):
     rows = rows_of("signoff/por.toml")
     model, yields = read_model(build)
     statistics = read_statistics(build)
+    mismatch = read_mismatch(build)
     trims = trim_points(run)
     strobe = {c: bench_figures(run, "strobe", c, ["iq_na", "period_us", "window_us", "sag_latency_us",
                                                   "logic_leak_mode0_na", "logic_leak_mode1_na"])
@@ -452,6 +467,9 @@ def compose(build, out, source_commit):
               f"{summary['fall_max'] * 1e3:.1f} mV, {yields['failures']} failing samples (by first cause: "
               f"{cause_text}). Untrimmed (code 8, typ,",
               f"27 C, mismatch alone): sigma {yields['untrimmed']['sigma'] * 1e3:.2f} mV.", "",
+              ("`make mismatch` (the untrimmed row at typ, code 8, seed 7 of the Makefile's target): "
+               f"{mismatch[0]}, {mismatch[1]:.2f} mV ({'core extracted' if mismatch[2] == 'schematic' else mismatch[2]})."
+               if mismatch else "`make mismatch` (the untrimmed row on 200 samples) was not run for this page."), "",
               "## Whole die", "",
               "`make statistics` (`signoff sim benches/statistics.toml statistics --samples 100 --seed 1 -j 6`,",
               "then `python3 benches/statistical.py --summary build/statistics --expect 100`) draws whole die",

@@ -71,3 +71,16 @@ def test_statistics_summary_read_and_refused(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="garbled"):
         datasheet.read_statistics(tmp_path)
 
+
+
+def test_mismatch_run_read_absent_and_refused(tmp_path):
+    assert datasheet.read_mismatch(tmp_path) is None
+    folder = tmp_path / "mismatch" / "spec"
+    folder.mkdir(parents=True)
+    head = "row,where,value,unit,netlist\n"
+    (folder / "values.csv").write_text(head + 'untrimmed_spread,"typ, sigma of 200 samples",9.63,mV,schematic\n')
+    assert datasheet.read_mismatch(tmp_path) == ("sigma of 200 samples", 9.63, "schematic")
+    for body in ('hysteresis,typ,80.0,mV,schematic\n', 'untrimmed_spread,"typ, sigma of 200 samples",9.63,us,schematic\n'):
+        (folder / "values.csv").write_text(head + body)
+        with pytest.raises(datasheet.DatasheetError, match="garbled mismatch"):
+            datasheet.read_mismatch(tmp_path)

@@ -110,7 +110,10 @@ RST_N at 30 mV at 0.40 V and below 1 mV from 0.42 V); the coupling through those
 likely cause and was not traced further (design review W4). The always-on current at fast (ff,
 70 C, 1.2 V) includes about 32 nA of logic leakage.
 
-The untrimmed row's 30 samples read 8.36 mV on fbb79cc. MISMATCH_LINE
+The untrimmed row's 30 samples read 8.36 mV on fbb79cc. `make mismatch` (the same row on 200
+samples, seed 7, on a clean clone of fbb79cc after its `.ci/run`; 22 min of wall time, 131
+CPU-minutes) reads σ = 9.63 mV, against 8.93 mV on commit 5b4b6f8, before the reference's
+redesign; the row's limit is 15 mV.
 
 ### Whole die of the kit's process statistics
 
@@ -174,7 +177,8 @@ logic_bench), and the reset test finds no unknown output on either (row logic_re
 
 The rows strobe_trip and strobe_park (design review X5) run benches of their own, each with its
 trim pick and its own always-on falling trip (MODE = 0, ending with a 0.01 mV/us pass). The strobe_trip bench
-lowers the supply 1 mV a period from 8 mV above that trip in MODE = 1 and takes the strobed trip
+lowers the supply from 8 mV above that trip in MODE = 1, by 1 mV each 1.2 first off phases (about
+0.8 mV a window), and takes the strobed trip
 midway between the supply at the last window that read good and at the first that read bad
 (always-on trips of 950.6, 960.6 and 964.9 mV at typ, slow and fast, the strobed ones 1.1, 0.5
 and 0.8 mV above). The strobe_park bench holds the supply 5 mV above the always-on trip for 21
@@ -202,8 +206,8 @@ The model (`model/`) writes the falling trip as (drop(T, V) − offset(T)) / (1 
 rising trip with the ratio of the string with its hysteresis segment in, the drop's temperature
 curve fitted at 0, 27 and 70 C, and the comparator's edges. Its command bench `model` fits it at
 each corner from block runs in the same run and simulates the whole circuit at the code that the
-model picks: the model's falling trip lies 1.47, 1.25 and 1.58 mV below the transistors' (typ,
-slow, fast; row model_trip, ±10 mV; CI run of 4441ec0). The trip's noise is an estimate from `.noise` of the
+model picks: the model's falling trip lies 1.46, 1.28 and 1.64 mV below the transistors' (typ,
+slow, fast; row model_trip, ±10 mV; CI run of fbb79cc). The trip's noise is an estimate from `.noise` of the
 reference, the tap and the comparator, integrated over the comparator's first-stage bandwidth,
 with the comparator held half a mV inside its high state: 0.6 to 2.7 mV rms on the supply over
 the nine process combinations of `make model`.
@@ -225,21 +229,18 @@ bench's own search, so a sample that no code brings inside 0.95 V ± 30 mV, or w
 lies above its supply, fails; `tests/test_model.py` holds a sample outside the trim's reach and
 one never released, and requires both to count as failures.
 
-On the circuit of commit f814d72 (that of 4441ec0) the block runs were made by `python3 -m model
-fit-and-yield --config model/benches.toml --jobs 2` (3291 s of wall time for 344 ngspice runs,
-two at a time, on a machine shared with `make statistics` and CI), whose draw used the kit's
-corners, and the draw was then made again on the stored fit with the die of `make statistics`
-(`python3 -m model yield --config model/benches.toml --statistics build/statistics/fit.json`);
-together they are what `make model` runs. 100 block samples at each of ss, tt and ff give σ of
-the drop 2.70, 2.83 and 2.96 mV, of the comparator's edge 3.11, 2.75 and 2.29 mV and of the tap
-ratio 452 ppm, with no sample whose reference was not in regulation. The die put the MOS
-variable at a mean of +0.04 and a sigma of 1.07 (the kit's ss and ff corners lie 2.8 sigma of
-the die from the mean), and the model's untrimmed trip over that draw (mean 963.6 mV, sigma
-34.86 mV) matches the die's (963.1 and 35.37 mV). Result: 0 failing samples in 2,000 (100.00 %
-pass; fewer than 0.15 % fail at 95 % confidence), trips after trim from 934.1 to 964.9 mV,
-codes 0 to 15 picked (7 the most often). The trim's reach ends 4.01σ of the drawn process from
-its centre. With the kit's corners as ±3σ instead, the same fit reads 0 failures as well, with
-the reach 4.29σ out. Untrimmed at code 8 (tt, 27 C, mismatch alone) the model reads σ = 9.18 mV.
+`make model` ran on commit 2d05f41 (the circuit, layouts and model benches of fbb79cc) right after
+that clone's `make statistics`, on 8 cores shared with the `.ci/run` of fbb79cc and `make
+mismatch`: 2582 s of wall time for 344 ngspice runs, two at a time. 100 block samples at each of
+ss, tt and ff give σ of the drop 2.68, 2.81 and 2.95 mV, of the comparator's edge 2.90, 2.53 and
+2.06 mV and of the tap ratio at code 8 about 415 ppm, with no sample whose reference was not in
+regulation. The die put the MOS variable at a mean of -0.003 and a sigma of 1.06, and the model's
+untrimmed trip over that draw (mean 965.2 mV, sigma 34.43 mV) matches the die's (964.7 and 34.97
+mV). Result: 0 failing samples in 2,000 (100.00 % pass; fewer than 0.15 % fail at 95 %
+confidence), trips after trim from 933.7 to 964.9 mV, codes 0 to 15 picked (7 the most often).
+The trim's reach ends 4.10σ of the drawn process from its centre. Untrimmed at code 8 (tt, 27 C,
+mismatch alone) the model reads σ = 8.80 mV, against 9.63 mV on the transistors (`make
+mismatch`, 200 samples).
 The fitted figures, the failures by cause and by process region, and the picked codes are in
 `build/model/yield.md`.
 

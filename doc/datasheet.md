@@ -15,7 +15,7 @@ schematics with estimated wire loads; the sign-off's own table calls this schema
 `make layout && signoff run
 signoff/por.toml` (signoff 1.6c, verdict PASS),
 `signoff run signoff/iw_vref.toml` and `signoff/iw_comparator.toml`, and `make model`, on commit
-4441ec0 (its .ci/run; make statistics and the model's block runs on f814d72, the same circuit and benches), collected 2026-12-26.
+fbb79cc (its .ci/run, then make mismatch on the same clone; make statistics and make model on 2d05f41, the same circuit, layouts and the benches they run), collected 2026-12-26.
 
 ## Pins
 
@@ -46,40 +46,42 @@ with an 'at' point (ramp time, temperature) have a line each.
 
 | row | limit | unit | least | typ | greatest | from | state |
 |---|---|---|---|---|---|---|---|
-| trip_fall | 920 to 980 | mV | 947 | 947 | 963 | core extracted | met |
-| hysteresis | 60 to 140 | mV | 83 | 83.2 | 85.1 | core extracted | met |
-| reset_hold, tramp=10u | ≤ 10 | % | 0.00446 | 0.00791 | 7.29 | core extracted | met |
+| trip_fall | 920 to 980 | mV | 949 | 949 | 963 | core extracted | met |
+| hysteresis | 60 to 140 | mV | 81.9 | 81.9 | 82.9 | core extracted | met |
+| reset_hold, tramp=10u | ≤ 10 | % | 0.00438 | 0.00816 | 7.29 | core extracted | met |
 | reset_hold, tramp=1m | ≤ 10 | % | 0.000345 | 0.000345 | 0.00279 | core extracted | met |
-| release, tramp=10u | 5 to 50 | us | 11.2 | 22.3 | 37.5 | core extracted | met |
-| assert | ≤ 3 | us | 0.901 | 1.31 | 1.59 | core extracted | met |
+| release, tramp=10u | 5 to 50 | us | 11.1 | 22 | 36.8 | core extracted | met |
+| assert | ≤ 3 | us | 0.564 | 0.724 | 0.828 | core extracted | met |
 | iq | ≤ 500 | nA | 242 | 242 | 242 | core extracted | met |
-| untrimmed_spread, sigma of 30 samples | ≤ 15 | mV | 8.48 | 8.48 | 8.48 | core extracted | met |
+| untrimmed_spread, sigma of 30 samples | ≤ 15 | mV | 8.36 | 8.36 | 8.36 | core extracted | met |
 | dips | ≥ 10 | % | 99.7 | 99.8 | 99.8 | core extracted | met (stretch) |
-| trip_drift, temp=0 | -15 to 15 | mV | -3.2 | 2.96 | 6.38 | core extracted | met (stretch) |
-| trip_drift, temp=70 | -15 to 15 | mV | -11 | -4.44 | 9.23 | core extracted | met (stretch) |
+| trip_drift, temp=0 | -15 to 15 | mV | -3.19 | 3 | 6.48 | core extracted | met (stretch) |
+| trip_drift, temp=70 | -15 to 15 | mV | -11.1 | -4.4 | 9.17 | core extracted | met (stretch) |
 | function_typ | ≤ 0 |  | 0 | 0 | 0 | core extracted | met |
 | function | ≤ 0 |  | 0 | 0 | 0 | core extracted | met |
-| startup, tramp=10u | ≤ 5 | us | 3.51 | 3.86 | 4.93 | core extracted | met |
+| startup, tramp=10u | ≤ 5 | us | 2.33 | 3.63 | 4.95 | core extracted | met |
 | startup, tramp=1m | ≤ 5 | us | 0 | 0 | 0 | core extracted | met |
-| model_trip | -10 to 10 | mV | -1.58 | -1.47 | -1.25 | core extracted | met |
+| model_trip | -10 to 10 | mV | -1.64 | -1.46 | -1.28 | core extracted | met |
 | logic_bench | ≤ 0 |  | 0 | 0 | 0 | logic and flow | met |
 | logic_reset | ≤ 0 |  | 0 | 0 | 0 | logic and flow | met |
 | flow_route | ≤ 0 |  | 0 | 0 | 0 | logic and flow | met |
 | flow_setup | ≥ 0 | ns | 1.00e+03 | 1.00e+03 | 1.00e+03 | logic and flow | met |
 | flow_hold | ≥ 0 | ns | 14.9 | 14.9 | 14.9 | logic and flow | met |
-| slow_ramp_hold | ≤ 10 | % | 5.83e-05 | 0.000268 | 0.00282 | core extracted | met |
-| slow_ramp_release | 5 to 50 | us | 8.81 | 17.5 | 29.6 | core extracted | met |
+| slow_ramp_hold | ≤ 10 | % | 5.83e-05 | 0.0169 | 0.0176 | core extracted | met |
+| slow_ramp_release | 5 to 50 | us | 8.86 | 17.6 | 29.6 | core extracted | met |
 | slow_ramp_good_edges | 1 to 1 |  | 1 | 1 | 1 | core extracted | met |
-| slow_ramp_good | -5 to 5 | mV | -1.49 | -1.06 | -0.917 | core extracted | met |
+| slow_ramp_good | -5 to 5 | mV | -1.33 | -1.13 | -1.13 | core extracted | met |
 | iq_fast | ≤ 500 | nA | 483 | – | 483 | core extracted | met |
-| strobe_release | 5 to 50 | us | 18.5 | 19.1 | 29.9 | core extracted | met |
+| strobe_release | 5 to 50 | us | 10.4 | 19.1 | 30 | core extracted | met |
 | strobe_release_edges | 1 to 1 |  | 1 | 1 | 1 | core extracted | met |
 | strobe_hold_first | ≥ 90 | % | 100 | 100 | 100 | core extracted | met |
 | strobe_hold_later | ≥ 90 | % | 100 | 100 | 100 | core extracted | met |
 | strobe_sag_latency | ≤ 1 |  | 0.183 | 0.183 | 0.504 | core extracted | met |
-| strobe_parked | ≤ 10 | % | 1.59e-06 | 5.08e-06 | 0.000145 | core extracted | met |
-| strobe_return | ≤ 10 | % | 0.000124 | 0.000124 | 0.00082 | core extracted | met |
+| strobe_parked | ≤ 10 | % | 1.58e-06 | 5.06e-06 | 0.000145 | core extracted | met |
+| strobe_return | ≤ 10 | % | 0.000123 | 0.000123 | 0.00082 | core extracted | met |
 | strobe_iq | ≤ 500 | nA | 103 | 170 | 411 | core extracted | met |
+| strobe_trip | -2 to 2 | mV | 0.451 | 1.14 | 1.14 | core extracted | met |
+| strobe_park | ≥ 90 | % | 100 | 100 | 100 | core extracted | met |
 | osc_window | ≥ 30 | us | 43 | 73.3 | 104 | schematic | met |
 | osc_window_slow | ≥ 65 | us | 104 | – | 104 | schematic | met |
 | osc_period | 400 to 2500 | us | 589 | 996 | 1395 | schematic | met |
@@ -94,9 +96,10 @@ The drawn cells' own rows (extracted):
 
 | cell | row | typ | slow | fast | unit |
 |---|---|---|---|---|---|
-| iw_vref | drop | 412 | 436 | 400 | mV |
-| iw_comparator | crossing_delay | 0.813 | 0.99 | 0.67 | us |
-| iw_comparator | off_delay | 32.9 | 47.7 | 25.8 | ns |
+| iw_vref | drop | 412 | 436 | 401 | mV |
+| iw_comparator | crossing_delay | 0.715 | 0.859 | 0.602 | us |
+| iw_comparator | off_delay | 33.4 | 48.5 | 26.1 | ns |
+| iw_comparator | hysteresis | 2.22 | 1.48 | 2.12 | mV |
 
 ## Strobed brown-out mode
 
@@ -125,22 +128,22 @@ trim bench measured on transistors are in brackets.
 
 | code | typ | slow | fast |
 |---|---|---|---|
-| 0 | 845.5 (844.1) | 890.8 (888.3) | 808.8 (808.1) |
-| 1 | 859.5 | 905.6 | 822.2 |
-| 2 | 873.7 | 920.5 | 835.9 |
-| 3 | 888.2 | 935.7 | 849.7 |
-| 4 | 902.9 | **951.2** | 863.8 |
-| 5 | 917.8 | 966.9 | 878.2 |
-| 6 | 933.0 | 982.9 | 892.8 |
-| 7 | **948.5** | 999.2 | 907.6 |
-| 8 | 964.2 | 1015.7 | 922.7 |
-| 9 | 980.2 | 1032.5 | 938.0 |
-| 10 | 996.4 | 1049.6 | **953.6** |
-| 11 | 1012.9 | 1067.0 | 969.5 |
-| 12 | 1029.7 | 1084.7 | 985.6 |
-| 13 | 1046.8 | 1102.6 | 1002.0 |
-| 14 | 1064.2 | 1120.9 | 1018.6 |
-| 15 | 1081.8 (1080.9) | 1139.4 (1137.7) | 1035.6 (1035.0) |
+| 0 | 845.9 (845.1) | 891.2 (889.5) | 809.2 (809.0) |
+| 1 | 859.9 | 905.9 | 822.7 |
+| 2 | 874.1 | 920.9 | 836.3 |
+| 3 | 888.6 | 936.1 | 850.2 |
+| 4 | 903.3 | **951.6** | 864.3 |
+| 5 | 918.2 | 967.3 | 878.7 |
+| 6 | 933.4 | 983.3 | 893.3 |
+| 7 | **948.9** | 999.6 | 908.1 |
+| 8 | 964.6 | 1016.1 | 923.2 |
+| 9 | 980.6 | 1032.9 | 938.5 |
+| 10 | 996.9 | 1050.0 | **954.1** |
+| 11 | 1013.4 | 1067.4 | 970.0 |
+| 12 | 1030.2 | 1085.1 | 986.1 |
+| 13 | 1047.3 | 1103.0 | 1002.5 |
+| 14 | 1064.6 | 1121.3 | 1019.2 |
+| 15 | 1082.3 (1082.2) | 1139.9 (1139.4) | 1036.2 (1035.9) |
 
 Bold: the code picked at 27 C. Values in mV.
 
@@ -153,16 +156,18 @@ falling trip against the transistors' at the same code (model bench):
 
 | corner | code | model (mV) | transistors (mV) | difference (mV) |
 |---|---|---|---|---|
-| typ | 7 | 948.5 | 950.0 | -1.47 |
-| slow | 4 | 958.0 | 959.2 | -1.25 |
-| fast | 10 | 962.2 | 963.8 | -1.58 |
+| typ | 7 | 948.9 | 950.4 | -1.46 |
+| slow | 4 | 958.4 | 959.6 | -1.28 |
+| fast | 10 | 963.2 | 964.9 | -1.64 |
 
-Yield estimate on the model, `python3 -m model yield --config model/benches.toml --jobs 2 --statistics build/statistics/fit.json` (2000 samples, seed
+Yield estimate on the model, `python3 -m model fit-and-yield --config model/benches.toml --jobs 2 --statistics build/statistics/fit.json` (2000 samples, seed
 7; process as three continuous variables, the MOS corner and rhigh's and
-cap_cmim's sheet values, drawn from 100 statistical die (m: mean +0.04, sigma 1.07 on the corner axis) and the kit's sigmas of rhigh and cap_cmim; each MOS corner's own
+cap_cmim's sheet values, drawn from 100 statistical die (m: mean -0.00, sigma 1.06 on the corner axis) and the kit's sigmas of rhigh and cap_cmim; each MOS corner's own
 mismatch from 100 samples at ss, tt and ff): trip after trim within
-0.95 V ± 30 mV 100.00 %, hysteresis 60–140 mV 100.00 %, rising trip below the drawn supply 100.00 %, trips after trim from 934.1 to 964.9 mV, 0 failing samples (by first cause: none). Untrimmed (code 8, typ,
-27 C, mismatch alone): sigma 9.18 mV.
+0.95 V ± 30 mV 100.00 %, hysteresis 60–140 mV 100.00 %, rising trip below the drawn supply 100.00 %, trips after trim from 933.7 to 964.9 mV, 0 failing samples (by first cause: none). Untrimmed (code 8, typ,
+27 C, mismatch alone): sigma 8.80 mV.
+
+`make mismatch` (the untrimmed row at typ, code 8, seed 7 of the Makefile's target): sigma of 200 samples, 9.63 mV (core extracted).
 
 ## Whole die
 
@@ -176,15 +181,15 @@ From build/statistics/spec/statistics/*/die.txt: the kit's mos_tt_stat, res_typ_
 mismatch, one seed a die, trimmed at 27 C by the trim bench's search; the picked code kept at 0
 and 70 C.
 
-Untrimmed trip (code 8, 27 C), 100 die: mean 963.1 mV, sigma 35.37 mV.
-Drop where GOOD falls (code 8, 27 C), 100 die: mean 412.6 mV, sigma 14.66 mV.
+Untrimmed trip (code 8, 27 C), 100 die: mean 964.7 mV, sigma 34.97 mV.
+Drop where GOOD falls (code 8, 27 C), 100 die: mean 412.5 mV, sigma 14.60 mV.
 
 - No code within 950 +- 30 mV at 27 C: 0
 - OK never rises: 0
 - A trip not found, OK high: 0
 - Trimmed trip outside 920-980 mV at 0 or 70 C: 0
 
-Farthest trimmed trip at 0 or 70 C: 973.3 mV (seed 10100, 70 C).
+Farthest trimmed trip at 0 or 70 C: 974.8 mV (seed 10100, 70 C).
 
 0 of 100 die fail.
 

@@ -893,7 +893,8 @@ makes HELD's switch gate, and the comparator gained the port HELD.
 
 Two benches carry the review's cases as rows, each with its own trim pick and its own always-on
 trip (MODE = 0, 0.05 mV/us from 20 mV above a coarse trip), through `benches/strobed_start.inc`:
-`strobe_trip` lowers the supply 1 mV a period from 8 mV above that trip in MODE = 1 and takes the
+`strobe_trip` lowers the supply from 8 mV above that trip in MODE = 1, 1 mV each 1.2 first off
+phases (about 0.8 mV a window), and takes the
 strobed trip midway between the supply at the last window that read good and at the first that
 read bad; `strobe_park` holds the supply 5 mV above the trip for 21 periods. On the schematic of
 6dce895 (`signoff sim --schematic`) the strobed trip minus the always-on one is +0.40, +0.45 and
