@@ -368,8 +368,12 @@ system), and exited 0: pytest (144 tests passed), `make layout`, then `signoff r
 (SIGNOFF OPEN: the start-up row at ss_cold_high, pending, 5.16 us; x2_narrow, trip and hysteresis
 at ss_fastpass and ff_slowpass met), iw_comparator and iw_vref (both SIGNOFF PASS, each with its
 layout fault caught) and por (SIGNOFF PASS: 40 of 40 rows met, its four planted faults caught).
-The strobe_park bench (13 to 16 min a corner here) and the strobe bench (13 to 16 min) set the run's length. On an
-otherwise idle machine the runs of 4e81dbb took about 34 min; this run was not repeated alone.
+The strobe_park bench (13 to 16 min a corner here) and the strobe bench (13 to 16 min) set the run's length.
+`.ci/run` on a clean clone of 168bc1a (fbb79cc with the documents, the datasheet and its
+generator's mismatch line after it), with an empty HOME, on an otherwise idle machine, took
+2627 s of wall time (44 min) and 222 CPU-minutes (220 user, 1.3 system), exited 0, and ended with
+the same verdicts (pytest 145 passed; por 40 of 40 rows; crossings open only on
+startup_cold_high, 5.16 us).
 
 The planted faults, each a patch that signoff applies to a copy:
 
