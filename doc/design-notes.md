@@ -918,9 +918,11 @@ at fast, the supply held 1.5, 2.5 and 3.5 mV above the always-on trip:
   and 42.4 um): once GOOD rises near the threshold, the pair's kickback moves VREF by about
   1.3 mV up and then 1 mV down over several us, and GOOD can fall back before the sample. The
   oscillator was left as it was.
-- The rest was the reference figure: at 0.05 mV/us the always-on comparator decides tens of us
-  after its threshold, so its trip reads low by about a mV. The bench now ends the always-on
-  search with a 0.01 mV/us pass over 5 mV around the 0.05 mV/us trip. With it, in the `.ci/run`
+- Part was the reference figure: at 0.05 mV/us the always-on comparator decides tens of us
+  after its threshold, so its trip reads low, by 0.65, 0.09 and 0.17 mV at fast, typ and slow
+  against a 0.01 mV/us pass (same run, leaky clamp). The bench now ends the always-on search with
+  a 0.01 mV/us pass over 5 mV around the 0.05 mV/us trip; the fast figure fell from +2.17 to
+  +1.46 mV with it, and the short RX clamp (above) moved the fast trip by about 9 mV. In the `.ci/run`
   of fbb79cc: +1.14, +0.45 and +0.82 mV (typ, slow, fast), and the park held RST_N at 99.997 %
   or more over 26 to 30 windows at each corner.
 
