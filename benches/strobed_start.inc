@@ -24,36 +24,14 @@ end
 destroy all
 setplot const
 
-* always-on, fine: down at 10 mv/us to 20 mv above the coarse trip, then 0.05 mv/us to 10 mv
-* below it; then from 3 mv above that trip to 2 mv below it at 0.01 mv/us, slow enough that the
-* comparator's delay near its threshold moves the trip by well under a mV (at 0.05 mv/us it read
-* up to 1 mV low against the strobed samples, which decide at a held supply)
+* always-on, fine: down at 10 mv/us to 20 mv above the coarse trip, then 0.01 mv/us to 10 mv
+* below it, slow enough that the comparator's delay near its threshold moves the trip by well
+* under a mV (at 0.05 mv/us it read up to 0.65 mV low against the strobed samples, which decide
+* at a held supply)
 set trip_ao = 0
-set trip_mid = 0
 if $coarse > 0
   let start = $coarse + 0.02
   let finish = $coarse - 0.01
-  let tstart = 40u + (level - start)/1e4
-  let tfine = tstart + 10u
-  let tend = tfine + (start - finish)/50
-  alter @vsup[pwl] = [ 0 0 10u $&level 40u $&level $&tstart $&start $&tfine $&start $&tend $&finish ]
-  stop when time > $&tfine when v(xdut.good) < 0.3
-  tran 200n $&tend 0 1u
-  delete all
-  let good = v(xdut.good) - 0.5*v(vdd)
-  meas tran before find good at=$&tfine
-  let after = vecmin(good + 2*(time lt tfine))
-  if before gt 0 and after lt 0
-    meas tran tgood when good=0 fall=1 from=$&tfine
-    meas tran trip find v(vdd) at=tgood
-    set trip_mid = $&trip
-  end
-  destroy all
-  setplot const
-end
-if $trip_mid > 0
-  let start = $trip_mid + 0.003
-  let finish = $trip_mid - 0.002
   let tstart = 40u + (level - start)/1e4
   let tfine = tstart + 10u
   let tend = tfine + (start - finish)/10

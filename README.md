@@ -176,7 +176,7 @@ In the Icarus bench the same cases pass on the RTL and on the synthesised gates 
 logic_bench), and the reset test finds no unknown output on either (row logic_reset).
 
 The rows strobe_trip and strobe_park (design review X5) run benches of their own, each with its
-trim pick and its own always-on falling trip (MODE = 0, ending with a 0.01 mV/us pass). The strobe_trip bench
+trim pick and its own always-on falling trip (MODE = 0, 0.01 mV/us from 20 mV above a coarse trip). The strobe_trip bench
 lowers the supply from 8 mV above that trip in MODE = 1, by 1 mV each 1.2 first off phases (about
 0.8 mV a window), and takes the strobed trip
 midway between the supply at the last window that read good and at the first that read bad
@@ -373,7 +373,9 @@ The strobe_park bench (13 to 16 min a corner here) and the strobe bench (13 to 1
 generator's mismatch line after it), with an empty HOME, on an otherwise idle machine, took
 2627 s of wall time (44 min) and 222 CPU-minutes (220 user, 1.3 system), exited 0, and ended with
 the same verdicts (pytest 145 passed; por 40 of 40 rows; crossings open only on
-startup_cold_high, 5.16 us).
+startup_cold_high, 5.16 us). After it the strobe benches' two always-on passes were made one
+(benches/strobed_start.inc); `signoff sim` of strobe_trip at the three corners and strobe_park at
+fast read the same figures, and `.ci/run` was not repeated on that change.
 
 The planted faults, each a patch that signoff applies to a copy:
 

@@ -899,9 +899,11 @@ strobed trip midway between the supply at the last window that read good and at 
 read bad; `strobe_park` holds the supply 5 mV above the trip for 21 periods. On the schematic of
 6dce895 (`signoff sim --schematic`) the strobed trip minus the always-on one is +0.40, +0.45 and
 +0.75 mV (typ, slow, fast), and at typ 28 windows parked 5 mV above held RST_N at 99.998 %.
-Two first runs of the trip bench failed on their own measures: a time printed with seven digits
-can land past the run's end, which a stop condition cuts just after the last edge, so the
-supply is read 1 us before each window's end.
+Three first runs of the trip bench failed on their own measures. One read the release time
+after `destroy all` had dropped it; the times now pass between runs as `set` variables, as in
+the strobe bench. Two read the supply at a time printed with seven digits, which can land past
+the run's end when a stop condition cuts it just after the last edge; the supply is now read
+1 us before each window's end.
 
 With the core extracted (`signoff run signoff/por.toml` in the work tree at c09b689, the RX clamp
 still a 0.3/1) the
@@ -920,11 +922,15 @@ at fast, the supply held 1.5, 2.5 and 3.5 mV above the always-on trip:
   oscillator was left as it was.
 - Part was the reference figure: at 0.05 mV/us the always-on comparator decides tens of us
   after its threshold, so its trip reads low, by 0.65, 0.09 and 0.17 mV at fast, typ and slow
-  against a 0.01 mV/us pass (same run, leaky clamp). The bench now ends the always-on search with
+  against a 0.01 mV/us pass (same run, leaky clamp). The bench ended the always-on search with
   a 0.01 mV/us pass over 5 mV around the 0.05 mV/us trip; the fast figure fell from +2.17 to
   +1.46 mV with it, and the short RX clamp (above) moved the fast trip by about 9 mV. In the `.ci/run`
   of fbb79cc: +1.14, +0.45 and +0.82 mV (typ, slow, fast), and the park held RST_N at 99.997 %
   or more over 26 to 30 windows at each corner.
+- After those runs the two always-on passes were made one: 0.01 mV/us from 20 mV above the coarse
+  trip (`signoff sim` of strobe_trip at typ, slow and fast, core extracted: always-on trips
+  950.64, 960.62 and 964.95 mV, strobed minus always-on +1.14, +0.45 and +0.82 mV, as in CI;
+  strobe_park at fast: 30 windows, 99.997 %).
 
 ## The comparator's hysteresis, measured alone
 The comparator's own bench now sweeps INM through INP at 0.02 mV/us up and back, HELD tied to
